@@ -1,0 +1,51 @@
+# lerbridgeadc build, tests and sign-off
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lerbridgeadc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+RTL     := rtl/bdc_ctrl.sv
+COSIM   := build/rtl/bdc_ctrl_cosim.vvp build/rtl/bdc_ctrl_trim.vvp
+GATES   := build/synth/bdc_ctrl.v build/synth/bdc_ctrl.spice
+
+.PHONY: all build test check convert clean
+
+all: build
+
+build: $(COSIM) $(GATES)
+
+build/rtl/bdc_ctrl_cosim.vvp: $(RTL) benches/bdc_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/bdc_ctrl_trim.vvp: $(RTL) benches/bdc_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DHOST_TRIM -o $@ $^
+
+build/synth/bdc_ctrl.v build/synth/bdc_ctrl.json: $(RTL) scripts/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+
+build/synth/bdc_ctrl.spice: build/synth/bdc_ctrl.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py build/synth/bdc_ctrl.json $(CELLS) $@
+
+build/tests/bdc_ctrl_tb.vvp: $(RTL) tests/bdc_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+test: build build/tests/bdc_ctrl_tb.vvp
+	vvp -n build/tests/bdc_ctrl_tb.vvp
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Open items, from signoff/pending:"; cat signoff/pending; exit $$status
+
+convert: build
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""One point of the 16-point input ramp at MSEL 31: the convert deck at that imbalance."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures  # noqa: E402
+
+POINTS = 16
+LOWEST, HIGHEST = -0.020, 0.020
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
+
+
+def imbalance_of(step):
+    if not 0 <= step < POINTS:
+        raise ValueError(f"ramp step {step} is outside 0 to {POINTS - 1}")
+    return LOWEST + step * (HIGHEST - LOWEST) / (POINTS - 1)
+
+
+def deck(root, header, netlist, imbalance):
+    text = (root / "benches" / "convert.sp").read_text()
+    title, body = text.split("\n", 1)
+    body, count = re.subn(r"^\.param imbalance=.*$", f".param imbalance={imbalance:.6g}", body, flags=re.M)
+    if count != 1:
+        raise SystemExit("ramp: the convert deck has no single imbalance line")
+    body = body.replace("$ROOT", str(root))
+    return "\n".join([f"{title}, ramp point", f".include {header}", f".include {netlist}",
+                      ".param msel=31", body])
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    step = int(os.environ["SIGNOFF_RAMP_STEP"])
+    imbalance = imbalance_of(step)
+    path = folder / "ramp.sp"
+    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], imbalance))
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "ramp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or FAILED.search(run.stdout + run.stderr):
+        print(f"ramp: ngspice failed, see {folder / 'ramp.log'}", file=sys.stderr)
+        return 1
+    try:
+        found = figures.convert(str(folder))
+    except figures.WaveformError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    print(f"imbalance_pct = {imbalance * 100:.6g}")
+    print(f"code = {found['code']}")
+    print(f"nominal_code = {figures.nominal_code(imbalance):.6g}")
+    print(f"code_error_lsb = {found['code_error_lsb']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
