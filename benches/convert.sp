@@ -3,7 +3,7 @@ lerbridgeadc convert: one conversion at three-quarter scale, whole circuit with 
 .param imbalance=0.0103
 .param cal=0
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .include $ROOT/benches/single.spice
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/quiet.spice

@@ -4,7 +4,7 @@ lerbridgeadc energy: one conversion with the synthesised controller as kit trans
 .param msel=31
 .param cal=0
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .include $ROOT/benches/single.spice
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/quiet.spice

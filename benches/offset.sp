@@ -4,7 +4,7 @@ lerbridgeadc offset: calibration conversion with the inputs shorted by CAL and B
 .param msel=31
 .param cal=1
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .include $ROOT/benches/single.spice
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/quiet.spice

@@ -4,7 +4,7 @@ lerbridgeadc powerdown: PD rises 80 ns into the sampling pulse, then VH current 
 .param msel=31
 .param cal=0
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .param pd_fall=10.591u
 .param pd_rise=16.67u
 .param pd_fall2=1

@@ -6,7 +6,7 @@ lerbridgeadc ripple: three-quarter scale clean, then with 50 mVpp 1 MHz square r
 .param cal=0
 .param cal2=0
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .include $ROOT/benches/second.spice
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/cosim.spice

@@ -6,7 +6,7 @@ lerbridgeadc trim: calibration conversion, its result written to B_OS, then a ba
 .param cal=1
 .param cal2=0
 .param b_os=512
-.param trim={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param trim=13
 .include $ROOT/benches/second.spice
 .include $ROOT/benches/board.spice
 * the bench host writes the calibration result to B_OS
