@@ -19,28 +19,13 @@ module bdc_ctrl_cosim (
     assign out_low    = out[32:2];
     assign out_last   = out[1:0];
 
-    // ngspice can reject an analog step after d_cosim has passed an edge to Icarus, and then
-    // sends the edge again. A change of CLK, RST_N or PD that undoes the last accepted change
-    // of that line within 20 ns is such a repeat, and is dropped.
-    reg  [2:0] line = 3'b001;
-    real       changed [3];
-
-    initial for (int k = 0; k < 3; k++) changed[k] = -1.0e9;
-
-    always @(in[19:17])
-        for (int k = 0; k < 3; k++)
-            if (in[17 + k] !== line[k] && $realtime - changed[k] > 20.0) begin
-                line[k]    = in[17 + k];
-                changed[k] = $realtime;
-            end
-
     logic [9:0] offset_code;
 
 `ifdef HOST_TRIM
     logic [9:0] written;
 
-    always_ff @(negedge line[2] or negedge line[1])
-        if (!line[1])               written <= 10'd512;
+    always_ff @(negedge in[19] or negedge in[18])
+        if (!in[18])                written <= 10'd512;
         else if (out[84] && in[16]) written <= out[94:85];
 
     assign offset_code = written;
@@ -49,9 +34,9 @@ module bdc_ctrl_cosim (
 `endif
 
     bdc_ctrl controller (
-        .clk     (line[2]),
-        .rst_n   (line[1]),
-        .pd      (line[0]),
+        .clk     (in[19]),
+        .rst_n   (in[18]),
+        .pd      (in[17]),
         .cal     (in[16]),
         .msel    (in[15:11]),
         .b_os    (offset_code),

@@ -4,7 +4,9 @@
 * ripple (volts, subtracted from VH and VDD) and recharge (above 0.6 V shorts the 15 kOhm),
 * and names the controller model bdc_ctrl_model.
 
-.model bdc_in_bridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+* One threshold at half VDD: a band between in_low and in_high gives Icarus an unknown level,
+* and 0 to x to 1 is two rising edges for the controller's registers.
+.model bdc_in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model bdc_out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 .param period=909.09n
@@ -12,8 +14,9 @@
 
 * battery behind 15 kOhm and the 1.2 nF decap. The run starts from zero (uic), because the
 * controller's outputs are unknown at an operating point: the supplies ramp up in 1 us, the
-* bench shorts the battery resistor for the first 3 us, and PD stays high for 10 us, long
-* enough for IBIAS to charge the bias nodes.
+* bench shorts the battery resistor for the first 3 us, and PD stays high for 3.3 us. IBIAS
+* flows in power-down, so in a system its diode and the nbias line have long settled; here the
+* SoC's reference gives 1 uA for the first 1.5 us to charge them.
 vbattery battery 0 pwl(0 0 1u {vbat} {second_setting} {vbat} {second_setting+100n} {vbat2})
 rbattery battery decap 15k
 cdecap decap 0 1.2n
@@ -94,7 +97,7 @@ vspl_trim3 spl_trim3_source 0 {vdd*bit_of(trim, 3)}
 rspl_trim3 spl_trim3_source spl_trim3 1k
 
 * IBIAS: 100 nA from a PMOS mirror on VDD
-ireference mirror 0 100n
+ireference mirror 0 pwl(0 1u 1.5u 1u 1.6u 100n)
 xmirror_diode mirror mirror vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmirror_out ibias mirror vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

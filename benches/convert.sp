@@ -18,7 +18,7 @@ set wr_vecnames
 save v(vdd) v(vex) v(xchip.xtop.spl) v(xchip.xtop.vdac) v(xchip.xtop.zp) v(xchip.xtop.zn)
 + v(xchip.zrst) v(xchip.cmp_clk) v(done) v(imbalance_probe) v(msel_probe)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 10n 62.6u 0 10n uic
+tran 10n 55.3u 0 10n uic
 let spl = v(xchip.xtop.spl)
 let vdac = v(xchip.xtop.vdac)
 let zp = v(xchip.xtop.zp)

@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vh) v(pd) v(done) i(vh_meter) i(vdd_meter)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 10n 62.6u 0 10n uic
+tran 10n 55.3u 0 10n uic
 let power = v(vh)*i(vh_meter) + v(vdd)*i(vdd_meter)
 wrdata energy.txt vdd pd done power data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 .endc

@@ -5,8 +5,8 @@ lerbridgeadc powerdown: PD rises 80 ns into the sampling pulse, then VH current 
 .param cal=0
 .param b_os=512
 .param trim=13
-.param pd_fall=10.591u
-.param pd_rise=16.67u
+.param pd_fall=3.318u
+.param pd_rise=9.404u
 .param pd_fall2=1
 .param second_setting=1
 .param vbat2={vbat}
@@ -19,16 +19,16 @@ lerbridgeadc powerdown: PD rises 80 ns into the sampling pulse, then VH current 
 * VH recovers from the aborted pulse through a shorted battery resistor, so that no
 * decap recharge current is left in the window
 vripple ripple 0 0
-vrecharge recharge 0 pwl(0 1.2 3u 1.2 3.01u 0 21u 0 21.01u 1.2 26u 1.2 26.01u 0)
+vrecharge recharge 0 pwl(0 1.2 3u 1.2 3.01u 0 14u 0 14.01u 1.2 19u 1.2 19.01u 0)
 
 .meas tran vex_up when v(vex)=1 rise=1
 .meas tran vex_down when v(vex)=1 fall=1
 .meas tran vex_high_ns param='(vex_down - vex_up)*1e9'
-.meas tran ih_average avg i(vh_meter) from=39u to=49u
+.meas tran ih_average avg i(vh_meter) from=32u to=42u
 .meas tran ih_na param='abs(ih_average)*1e9'
 
 .control
 save v(vex) i(vh_meter)
-tran 10n 49u 0 10n uic
+tran 10n 42u 0 10n uic
 .endc
 .end

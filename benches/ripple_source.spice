@@ -13,4 +13,4 @@ brise 0 rise_time i = v(seen) < 0.5 ? 1u : 0
 crise rise_time 0 1p
 rrise rise_time 0 1e15
 
-bripple ripple 0 v = time > 70u ? 0.025*tanh(100*sin(2*pi*1e6*(time - (v(rise_time) + 60 + v(pulse_width))*1e-6 + 8n))) : 0
+bripple ripple 0 v = time > 62.5u ? 0.025*tanh(100*sin(2*pi*1e6*(time - (v(rise_time) + 60 + v(pulse_width))*1e-6 + 8n))) : 0

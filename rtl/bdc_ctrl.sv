@@ -46,6 +46,9 @@ module bdc_ctrl (
     localparam int GroundCycle  = 55;
     localparam int IdleCycle    = 56;
 
+    // The N side of the DAC takes the complement of these bits, so X is purged with a code worth
+    // 544 LSB on both sides; the start code then sets the first trial, 512, against that midpoint.
+    localparam logic [10:0] PurgeCode = 11'b100_0010_0000;
     localparam logic [10:0] StartCode = 11'b100_0000_0000;
 
     // abort and restart
@@ -193,7 +196,8 @@ module bdc_ctrl (
             bits_en <= spans(BitsStart, BitsEnd);
             sel     <= spans(WakeStart, GroundCycle) ? thermometer(range_q) : '0;
             m       <= spans(LiftCycle, GroundCycle) ? thermometer(lifted(range_q)) : '0;
-            bits    <= !spans(LiftCycle, GroundCycle) ? '0
+            bits    <= spans(WakeStart, LiftCycle - 1) ? PurgeCode
+                     : !spans(LiftCycle, GroundCycle) ? '0
                      : (cycle_next <= BitsStart) ? StartCode : trial_next;
         end
 

@@ -1,0 +1,95 @@
+# Design notes
+
+Failures met while building lerbridgeadc, each with its cause and fix. Block figures quoted here
+come from the block benches run while designing (schematic, plain ngspice), not from CI.
+
+## Controller and benches
+
+**Controller outputs stuck at 0 V in d_cosim.** The cosimulated wrapper had one 95-bit output
+port. With Icarus, d_cosim passed only bits 0 to 30 of it, onto the wrong nodes. The outputs now
+leave as four ports of at most 31 bits, listed MSB first in declaration order.
+
+**Conversions a dozen cycles short.** In the whole-circuit run, trig came 3 cycles early and DONE
+17 cycles early. The input bridges had a band between in_low and in_high in which they hand
+Icarus an unknown level, and 0 to x and then x to 1 are two rising edges for the controller's
+registers. A 5 ns clock edge crossed the band in about a nanosecond, and whether the analog steps
+landed inside it decided whether a cycle was counted twice. The bridges now have one threshold
+at half VDD.
+
+**The sampling pulse lasted 770 ns in the whole circuit** and 170 ns on its own bench. The
+one-shot hangs 1 pF on pbias, which sits at VDD in power-down, and 100 nA could not pull it down
+within the 3.6 us wake. The pbias diode now carries 400 nA (four units wide, so the one-shot's
+copies are unchanged) and settles in under 2 us.
+
+**Operating point failed with the controller in d_cosim.** Icarus outputs are unknown at the
+operating point, the level shifters sat between states, and gmin and source stepping failed. The
+benches now start from zero (uic), ramp the supplies in 1 us, short the battery resistor for the
+first 3 us and hold PD high for 3.3 us, with the IBIAS diode and nbias started near their level
+(IBIAS flows in power-down, so a real part has them settled when PD falls).
+
+**Transient start stalled at the divider's break-before-make latch.** With uic and the supplies
+present at time zero, every node jumped at once. Ramping the battery and VDD from zero fixed it.
+
+**Stability bench operating point failed at MSEL 12.** The 19 deselected unary top plates float
+behind off transmission gates, and gmin stepping failed with rshunt at 1 TOhm. The bench gives
+every node 10 pS (rshunt 100 GOhm), which the buffer's output conductance does not notice: the DC
+loop gain is the same 96 dB with all plates selected.
+
+**Set flip-flops did not map.** sg13g2_stdcell has reset flip-flops only. The synthesis script
+runs dfflegalize to turn the power-down-high registers into reset flip-flops with inverters.
+
+## V_DAC generator and bias
+
+**Buffer first sized with equal 1u/4u input halves and 2.4 pF Cc.** The unity-gain bandwidth was
+450 kHz and ff_hot showed 17 degrees of margin, because the bottom halves sat in triode and Cc
+current leaked into the tail. A long low-gm bottom half, a wide top half and Cc of 1.5 pF fixed it.
+
+**Loop gain read from the closed loop was wrong** (59 dB and 8 degrees against 92 dB and 125
+degrees), because the split node follows EXS and Cc feeds EXS forward to the output. The cell now
+has a sense input (vfb), tied to vdac at the top, so the bench opens the loop there.
+
+**Bias gate switch leaked about 1 nA at ff_hot** as a core device. An hv switch leaks 0.13 nA.
+
+**C_EXS path 1.19 times slower than the input path at ss_cold** with a 3 um switch. A 6 um switch
+with a longer rppd gives 1.16.
+
+**Break-before-make of the divider had only 0.3 ns** with plain NOR gates, which switch near
+mid-rail. Weak long PMOS stacks and a slow inverter give 2.7 ns.
+
+## DAC, level shifter and sampler
+
+**Z kicked 144 mV below ground** when a 24 um Z reset opened, because Z floats on about 140 fF
+while Y also floats. A clamp on splex_h during the pulse, a minimum Z reset on a filtered copy of
+zrst and a dummy that kicks Z upwards keep it above ground.
+
+**Input-dependent injection** from the sampler's channel charge changed a 62 mV sample by 0.83 mV.
+Dummies on spl_hb at three quarters of the switch width bring it under 0.3 LSB.
+
+**Deselected selection NMOS drained X by 0.2 nA at ff_hot** at L = 0.45 um. L = 0.6 um gives
+about 20 pA.
+
+**A core device on Z drifted it 2.4 mV during the bits** at ff_hot. Every device on Z is hv.
+
+## Comparator and one-shot
+
+**Latch stuck balanced under gear.** With 1 ns steps the first latch sat at its balanced point for
+the whole phase on a 60 uV input, because gear damps the unstable mode at large steps. The final
+latch resolves under gear with TMAX 10 ns down to 60 uV.
+
+**2.3 pJ a decision and 55 mV of common-mode kick**, because the integrators ran up to VDD. Stop
+switches in the tail open on the first latch-node fall: 0.7 pJ and 13 mV at tt.
+
+**Offset from the output latch.** A NAND SR latch on the latch nodes loaded them by its own state.
+A NOR SR latch on the done inverters removed it.
+
+**Latch-dominated offset of 1.3 mV.** The preamplifier's gain at the trip was only 2 to 5. Larger
+pair and latch devices and a weak clocked footer bring the sigma to 0.7 mV.
+
+**230 nA of leakage at ff_hot with clk low**, from the long latch devices' lower threshold. A
+clock-gated footer cuts it to 18 nA.
+
+**Shortest pulse 144 ns at ss_cold** with switches between the mirror drains and the ramp. All trim
+switches now sit on the source side.
+
+**The pbias kick doubled the shortest pulse.** Turning the mirrors on draws channel charge through
+pbias. A 1 pF capacitor from pbias to VDD holds it.
