@@ -21,14 +21,14 @@ lerbridgeadc powerdown: PD rises 80 ns into the sampling pulse, then VH current 
 vripple ripple 0 0
 vrecharge recharge 0 pwl(0 1.2 3u 1.2 3.01u 0 14u 0 14.01u 1.2 19u 1.2 19.01u 0)
 
-.meas tran vex_up when v(vex)=1 rise=1
-.meas tran vex_down when v(vex)=1 fall=1
-.meas tran vex_high_ns param='(vex_down - vex_up)*1e9'
-.meas tran ih_average avg i(vh_meter) from=32u to=42u
-.meas tran ih_na param='abs(ih_average)*1e9'
-
 .control
 save v(vex) i(vh_meter)
 tran 10n 42u 0 10n uic
+meas tran vex_up when v(vex)=1 rise=1
+meas tran vex_down when v(vex)=1 fall=1
+meas tran ih_average avg i(vh_meter) from=32u to=42u
+let vex_high_ns = (vex_down - vex_up)*1e9
+let ih_na = abs(ih_average)*1e9
+print vex_high_ns ih_na
 .endc
 .end

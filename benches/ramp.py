@@ -16,10 +16,29 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
 
 
+def step_of(text):
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"ramp step {text} is not a whole number")
+    return int(value)
+
+
 def imbalance_of(step):
     if not 0 <= step < POINTS:
         raise ValueError(f"ramp step {step} is outside 0 to {POINTS - 1}")
     return LOWEST + step * (HIGHEST - LOWEST) / (POINTS - 1)
+
+
+def inline(root, text):
+    """The project's own includes written in place, with $ROOT resolved, as signoff does for decks."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(inline(root, (root / words[1][len("$ROOT/"):]).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
 
 
 def deck(root, header, netlist, imbalance):
@@ -28,7 +47,7 @@ def deck(root, header, netlist, imbalance):
     body, count = re.subn(r"^\.param imbalance=.*$", f".param imbalance={imbalance:.6g}", body, flags=re.M)
     if count != 1:
         raise SystemExit("ramp: the convert deck has no single imbalance line")
-    body = body.replace("$ROOT", str(root))
+    body = inline(root, body)
     return "\n".join([f"{title}, ramp point", f".include {header}", f".include {netlist}",
                       ".param msel=31", body])
 
@@ -36,7 +55,7 @@ def deck(root, header, netlist, imbalance):
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    step = int(os.environ["SIGNOFF_RAMP_STEP"])
+    step = step_of(os.environ["SIGNOFF_RAMP_STEP"])
     imbalance = imbalance_of(step)
     path = folder / "ramp.sp"
     path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], imbalance))

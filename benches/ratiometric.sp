@@ -1,7 +1,7 @@
 lerbridgeadc ratiometric: one fractional imbalance near full scale, battery at 3.0 V and then 3.6 V
 .param vbat=3.0
 .param vbat2=3.6
-.param imbalance=0.02
+.param imbalance=0.019
 .param msel=31
 .param cal=0
 .param cal2=0

@@ -193,3 +193,20 @@ def test_ramp_points_span_the_range_and_refuse_others():
     assert ramp.imbalance_of(8) - ramp.imbalance_of(7) == pytest.approx(0.04 / 15)
     with pytest.raises(ValueError):
         ramp.imbalance_of(16)
+    assert ramp.step_of("7") == 7 and ramp.step_of("15.0") == 15
+    with pytest.raises(ValueError):
+        ramp.step_of("7.5")
+    with pytest.raises(ValueError):
+        ramp.step_of("seven")
+
+
+def test_ramp_deck_inlines_project_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.spice").write_text('.model m d_cosim sim_args=["$ROOT/x.vvp"]\n')
+    (tmp_path / "benches" / "convert.sp").write_text(
+        "title\n.param imbalance=0.0103\n.include $ROOT/benches/inner.spice\n.end\n")
+    text = ramp.deck(tmp_path, "/kit/header.spice", "/run/cells.spice", -0.02)
+    assert "$ROOT" not in text
+    assert f'sim_args=["{tmp_path}/x.vvp"]' in text
+    assert ".param imbalance=-0.02" in text and ".param imbalance=0.0103" not in text
+    assert text.index(".include /kit/header.spice") < text.index(".include /run/cells.spice")
