@@ -30,6 +30,11 @@ first 3 us and hold PD high for 3.3 us, with the IBIAS diode and nbias started n
 **Transient start stalled at the divider's break-before-make latch.** With uic and the supplies
 present at time zero, every node jumped at once. Ramping the battery and VDD from zero fixed it.
 
+**A conversion took 5.6 CPU minutes.** Half of the time steps fall in the eleven bit cycles, and
+ngspice tightens trtol from 7 to 1 as soon as the deck holds an XSPICE device. At xtrtol 7 the
+run was 30 % faster but the sampling pulse came out 7 ns short; at 3 it is 20 % faster with the
+pulse, V_DAC and the code unchanged, so the configuration sets xtrtol to 3.
+
 **Stability bench operating point failed at MSEL 12.** The 19 deselected unary top plates float
 behind off transmission gates, and gmin stepping failed with rshunt at 1 TOhm. The bench gives
 every node 10 pS (rshunt 100 GOhm), which the buffer's output conductance does not notice: the DC
