@@ -6,7 +6,7 @@
 + spl_trim0 spl_trim1 spl_trim2 spl_trim3
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done
 
-xcontroller clk rst_n pd cal msel0 msel1 msel2 msel3 msel4
+xcontroller vdd vss clk rst_n pd cal msel0 msel1 msel2 msel3 msel4
 + b_os0 b_os1 b_os2 b_os3 b_os4 b_os5 b_os6 b_os7 b_os8 b_os9 cmp_out
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 done
 + bias_en pre share ota_en trig purge zrst conn cal_sw cmp_clk
@@ -15,7 +15,7 @@ xcontroller clk rst_n pd cal msel0 msel1 msel2 msel3 msel4
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
-+ vdd vss bdc_ctrl_gates
++ bdc_ctrl_gates
 
 xtop vh vdd vss vex vinp vinn ibias spl_trim0 spl_trim1 spl_trim2 spl_trim3
 + bias_en trig zrst cmp_clk cmp_out pre share ota_en purge conn cal_sw

@@ -57,8 +57,12 @@ def main(netlist_path, cells_path, output_path):
             raise SystemExit(f"gates_to_spice: net {bit} has no name")
         return nets[bit]
 
+    # Supplies lead the port list: with vdd on a continuation line next to the subcircuit's
+    # name, ngspice read the node as the parameter vdd and left every cell unpowered.
+    names = ["vdd", "vss"] + [name for name, _, _ in ports]
     lines = ["* Controller gate netlist, written by scripts/gates_to_spice.py from the Yosys netlist",
-             "", ".subckt bdc_ctrl_gates " + " ".join(name for name, _, _ in ports) + " vdd vss"]
+             "", ".subckt bdc_ctrl_gates"]
+    lines += ["+ " + " ".join(names[start:start + 16]) for start in range(0, len(names), 16)]
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in kit:

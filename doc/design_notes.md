@@ -40,6 +40,11 @@ behind off transmission gates, and gmin stepping failed with rshunt at 1 TOhm. T
 every node 10 pS (rshunt 100 GOhm), which the buffer's output conductance does not notice: the DC
 loop gain is the same 96 dB with all plates selected.
 
+**The gate-level controller sat unpowered in the energy bench.** Every output stayed near 50 mV
+and the supply delivered no current. With the node vdd on a continuation line beside the
+subcircuit's name, ngspice took it for the parameter vdd and wired every cell to a new node
+named {vdd}. The generated subcircuit now lists vdd and vss first, as the analog top does.
+
 **Set flip-flops did not map.** sg13g2_stdcell has reset flip-flops only. The synthesis script
 runs dfflegalize to turn the power-down-high registers into reset flip-flops with inverters.
 
