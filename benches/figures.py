@@ -160,6 +160,8 @@ def two_conversions(folder):
 
 def ratiometric(folder):
     low, high = two_conversions(folder)
+    if not all(0 < code < 1023 for code in (low, high)):
+        raise WaveformError(f"a code at the end of the range ({low}, {high}) hides the shift")
     return {"code_3v0": low, "code_3v6": high, "code_shift_lsb": abs(high - low)}
 
 

@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -52,13 +53,25 @@ def deck(root, header, netlist, imbalance):
                       ".param msel=31", body])
 
 
+def localise(text, folder):
+    """ngspice folds the deck to lower case, paths included, so every compiled controller the
+    deck names is copied into the run folder under a lower-case name."""
+    def copy(match):
+        source = Path(match.group(1))
+        target = folder / source.name.lower()
+        shutil.copyfile(source, target)
+        return f'sim_args=["./{target.name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', copy, text)
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     step = step_of(os.environ["SIGNOFF_RAMP_STEP"])
     imbalance = imbalance_of(step)
     path = folder / "ramp.sp"
-    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], imbalance))
+    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], imbalance)
+    path.write_text(localise(text, folder))
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / "ramp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or FAILED.search(run.stdout + run.stderr):

@@ -151,6 +151,14 @@ def test_two_conversions_in_order(tmp_path, first, second):
     assert trimmed["residual_lsb"] == abs(second - 512)
 
 
+@pytest.mark.parametrize("first, second", [(1023, 1023), (1000, 1023), (0, 5)])
+def test_ratiometric_refuses_clipped_codes(tmp_path, first, second):
+    time = np.arange(0, 40e-6, 10e-9)
+    write(tmp_path, "two.txt", two(time, first, second))
+    with pytest.raises(figures.WaveformError):
+        figures.ratiometric(str(tmp_path))
+
+
 def test_energy_of_a_constant_power(tmp_path):
     time = np.arange(0, 20e-6, 10e-9)
     columns = conversion(time, 512, 12e-6, {
@@ -210,3 +218,14 @@ def test_ramp_deck_inlines_project_includes(tmp_path):
     assert f'sim_args=["{tmp_path}/x.vvp"]' in text
     assert ".param imbalance=-0.02" in text and ".param imbalance=0.0103" not in text
     assert text.index(".include /kit/header.spice") < text.index(".include /run/cells.spice")
+
+
+def test_ramp_copies_the_controller_under_a_lower_case_name(tmp_path):
+    build = tmp_path / "Build"
+    build.mkdir()
+    (build / "Ctrl.vvp").write_text("compiled")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = ramp.localise(f'.model m d_cosim simulation="ivlng" sim_args=["{build}/Ctrl.vvp"]', run)
+    assert 'sim_args=["./ctrl.vvp"]' in text
+    assert (run / "ctrl.vvp").read_text() == "compiled"
