@@ -15,7 +15,7 @@ GATES   := build/synth/bdc_ctrl.v build/synth/bdc_ctrl.spice
 
 all: build
 
-build: $(COSIM) $(GATES)
+build: $(COSIM) $(GATES) layout
 
 build/rtl/bdc_ctrl_cosim.vvp: $(RTL) benches/bdc_ctrl_cosim.sv
 	@mkdir -p $(@D)
@@ -49,3 +49,30 @@ convert: build
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. It
+# takes about 40 minutes on two cores and rewrites doc/crossings.md.
+.PHONY: crossings
+crossings:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py
+
+# The V_DAC generator's layout, drawn by Magic from the kit's device generators, and the
+# schematic that its LVS runs against: the same deck without the estimated wire loads.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/bdc_vdacgen.gds $(LAYOUT_DIR)/bdc_vdacgen.spice
+
+$(LAYOUT_DIR)/bdc_vdacgen.gds: layout/bdc_vdacgen.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@ $(@D)/*.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bdc_vdacgen.tcl \
+		< /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(LAYOUT_DIR)/bdc_vdacgen.spice: spice/bdc_vdacgen.spice
+	@mkdir -p $(@D)
+	grep -v '^c' $< > $@

@@ -124,13 +124,39 @@ def settle_time(waves):
     return float(time[outside][-1] - pulse), reference
 
 
+def dac_node_minimum(waves):
+    """Lowest voltage of both X nodes and both lower nodes, from the end of the purge to
+    the end of Done."""
+    level = logic_level(waves)
+    start = first_edge(waves, "purge", level, rising=False)
+    connect = first_edge(waves, "zrst", level, rising=False, after=start)
+    end = first_edge(waves, "zrst", level, rising=True, after=connect)
+    inside = (waves["time"] >= start) & (waves["time"] <= end)
+    if not np.any(inside):
+        raise WaveformError("no sample between the end of the purge and the end of Done")
+    return float(min(np.min(waves[name][inside]) for name in DAC_NODES))
+
+
+def vdac_ratio(waves):
+    """V_DAC at the first bit decision over VEX when the samplers open."""
+    level = logic_level(waves)
+    opened = first_edge(waves, "spl", level, rising=False)
+    decision = first_edge(waves, "cmp_clk", level, after=opened)
+    excitation = value_at(waves, "vex", opened)
+    if excitation <= 0:
+        raise WaveformError(f"VEX is {excitation:.4g} V when the samplers open")
+    return value_at(waves, "vdac", decision) / excitation
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
+DAC_NODES = ["xp", "xn", "lowerp", "lowern"]
+DIVIDER_RATIO = 10 / 11
 CONVERT_NEEDS = ["vdd", "vex", "spl", "vdac", "zp", "zn", "zrst", "cmp_clk", "done",
-                 "imbalance", "msel"] + [f"data{bit}" for bit in range(10)]
+                 "imbalance", "msel", "purge"] + DAC_NODES + [f"data{bit}" for bit in range(10)]
 
 
 def convert(folder):
@@ -141,7 +167,11 @@ def convert(folder):
                "vex_high_ns": high_time(waves, "vex", 0.5 * float(np.max(waves["vex"]))) * 1e9,
                "vz_margin_mv": window_margin(waves) * 1e3,
                "vdac_settle_us": settle * 1e6,
-               "vdac_v": reference}
+               "vdac_v": reference,
+               "dac_node_min_mv": dac_node_minimum(waves) * 1e3}
+    ratio = vdac_ratio(waves)
+    figures["vdac_ratio"] = ratio
+    figures["vdac_ratio_error_pct"] = abs(ratio / DIVIDER_RATIO - 1) * 100
     if round(value_at(waves, "msel", 0.0)) == 31:
         imbalance = value_at(waves, "imbalance", 0.0)
         figures["code_error_lsb"] = abs(code - nominal_code(imbalance))
@@ -206,7 +236,37 @@ def energy(folder):
     return {"energy_nj": joules * 1e9, "code": code, "conversion_us": (end - start) * 1e6}
 
 
-BENCHES = {"energy": energy, "convert": convert, "ratiometric": ratiometric, "ripple": ripple,
+VDACGEN_NEEDS = ["vdd", "vex", "vdac", "spl"]
+CLOCK_PERIOD = 1 / 1.1e6
+# The first bit decision comes 38.25 clock cycles after the sampling pulse starts.
+DECISION_AFTER_PULSE = 38.25 * CLOCK_PERIOD
+STATIC_SPAN = 2e-6
+
+
+def vdacgen(folder):
+    """The generator alone: settling from the pulse against V_DAC's static value at the end of
+    the run, and the ratio at the time of the first decision."""
+    waves = load(os.path.join(folder, "vdacgen.txt"), VDACGEN_NEEDS)
+    level = logic_level(waves)
+    time = waves["time"]
+    pulse = first_edge(waves, "spl", level)
+    opened = first_edge(waves, "spl", level, rising=False, after=pulse)
+    if time[-1] - pulse < 100e-6:
+        raise WaveformError(f"the run ends {(time[-1] - pulse) * 1e6:.4g} us after the pulse, "
+                            "under 100 us")
+    static = float(np.mean(waves["vdac"][time >= time[-1] - STATIC_SPAN]))
+    after = time >= pulse
+    outside = after & (np.abs(waves["vdac"] - static) > static / 2048)
+    settle = float(time[outside][-1] - pulse) if np.any(outside) else 0.0
+    excitation = value_at(waves, "vex", opened)
+    if excitation <= 0:
+        raise WaveformError(f"VEX is {excitation:.4g} V when the samplers open")
+    ratio = value_at(waves, "vdac", pulse + DECISION_AFTER_PULSE) / excitation
+    return {"settle_us": settle * 1e6, "vdac_static_v": static, "vdac_ratio": ratio,
+            "vdac_ratio_error_pct": abs(ratio / DIVIDER_RATIO - 1) * 100}
+
+
+BENCHES = {"energy": energy, "vdacgen": vdacgen, "convert": convert, "ratiometric": ratiometric, "ripple": ripple,
            "trim": trim, "offset": offset}
 
 

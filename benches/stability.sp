@@ -1,7 +1,7 @@
 lerbridgeadc stability: V_DAC buffer loop gain with both DAC sides as its load, then V_DAC ripple
 * VH at its droop minimum after the sample, about 0.22 V under the battery
 .param vex={vh-0.22}
-.param lifted={floor((2*msel+1)/3)}
+.param lifted={floor((2*msel+3)/3)}
 
 * supplies; VH carries a 50 mVpp 1 MHz square in the transient
 vsupply vdd 0 {vdd}
@@ -31,10 +31,11 @@ lbreak vdac vfb 1g
 .nodeset v(vdac)={vex*10/11} v(vfb)={vex*10/11} v(xp)=0 v(xn)=0
 cbreak vfb stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
-xdut vh vex vdac vfb spl_h spl_hb share_h share_hb pre_hb ota_en_h nbias 0 bdc_vdacgen
+xdut vh vex vdac vfb spl_h share_h share_hb pre_hb ota_en_h nbias 0 bdc_vdacgen
 
 * both DAC sides at the range under test, lifted cells on the rail and the first trial code
 vpurge purge 0 0
+vpurgeb purge_b 0 {vex}
 vsel0 sel0 0 {0 < msel ? vex : 0}
 vselb0 selb0 0 {0 < msel ? 0 : vex}
 vmb0 mb0 0 {0 < lifted ? 0 : vex}
@@ -150,13 +151,13 @@ vbp9 bp9 0 {vex}
 vbn9 bn9 0 {0}
 vbp10 bp10 0 {0}
 vbn10 bn10 0 {vex}
-xdacp xp vdac vh 0 purge
+xdacp xp vdac vh 0 purge purge_b 0
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30
 + mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15 mb16 mb17 mb18 mb19 mb20 mb21 mb22 mb23 mb24 mb25 mb26 mb27 mb28 mb29 mb30
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
 + bdc_cdac
-xdacn xn vdac vh 0 purge
+xdacn xn vdac vh 0 purge purge_b vdac
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26 selb27 selb28 selb29 selb30
 + mb0 mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15 mb16 mb17 mb18 mb19 mb20 mb21 mb22 mb23 mb24 mb25 mb26 mb27 mb28 mb29 mb30

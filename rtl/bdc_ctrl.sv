@@ -77,31 +77,33 @@ module bdc_ctrl (
             cal_q   <= cal;
         end
 
-    // unary cells lifted to V_DAC before the input is connected, so that the
-    // comparator's common mode sits near 0.3 V for every range
+    // Unary cells lifted to V_DAC before the input is connected. Each count puts the
+    // comparator's common mode nearest 0.3 V at 3.15 V of excitation, from the real C_X
+    // (44.3 C_u a selected cell, 40 C_u of binary array and wiring), so it stays between
+    // 0.2 V and 0.41 V for 2.8 V to 3.5 V at every range. One cell moves it by up to 0.2 V.
     function automatic logic [4:0] lifted(input logic [4:0] range);
         case (range)
-            5'd12:   lifted = 5'd8;
+            5'd12:   lifted = 5'd9;
             5'd13:   lifted = 5'd9;
-            5'd14:   lifted = 5'd9;
-            5'd15:   lifted = 5'd10;
+            5'd14:   lifted = 5'd10;
+            5'd15:   lifted = 5'd11;
             5'd16:   lifted = 5'd11;
-            5'd17:   lifted = 5'd11;
-            5'd18:   lifted = 5'd12;
+            5'd17:   lifted = 5'd12;
+            5'd18:   lifted = 5'd13;
             5'd19:   lifted = 5'd13;
-            5'd20:   lifted = 5'd13;
-            5'd21:   lifted = 5'd14;
+            5'd20:   lifted = 5'd14;
+            5'd21:   lifted = 5'd15;
             5'd22:   lifted = 5'd15;
-            5'd23:   lifted = 5'd15;
-            5'd24:   lifted = 5'd16;
+            5'd23:   lifted = 5'd16;
+            5'd24:   lifted = 5'd17;
             5'd25:   lifted = 5'd17;
-            5'd26:   lifted = 5'd17;
-            5'd27:   lifted = 5'd18;
+            5'd26:   lifted = 5'd18;
+            5'd27:   lifted = 5'd19;
             5'd28:   lifted = 5'd19;
-            5'd29:   lifted = 5'd19;
-            5'd30:   lifted = 5'd20;
+            5'd29:   lifted = 5'd20;
+            5'd30:   lifted = 5'd21;
             5'd31:   lifted = 5'd21;
-            default: lifted = 5'd8;
+            default: lifted = 5'd9;
         endcase
     endfunction
 

@@ -1,5 +1,5 @@
 * bdc_cdac: one side of the split capacitive DAC
-.subckt bdc_cdac x vdac vh vss purge sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
+.subckt bdc_cdac x vdac vh vss purge purge_b lower_ref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 + sel28 sel29 sel30 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12
 + selb13 selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25 selb26
@@ -8,12 +8,17 @@
 + bb6 bb7 bb8 bb9 bb10
 
 * purge
-* L=0.6u keeps the leakage from the held top plate near 2 pA at 85 C. The lower
-* node needs its own purge because it floats behind the bridge capacitor. Purge
-* with every mb and bb high: a plate that falls after the purge would take the
-* lower node below ground.
+* L=0.6u keeps the leakage from the held top plate near 2 pA at 85 C.
 xpurge x purge vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpurgelow lower purge vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* lower node purge
+* The lower node floats behind the bridge capacitor, so it is purged to lower_ref with
+* the lower plates in their purge state. The P side purges to ground with its plates on
+* ground, the N side to the rail with its plates on the rail (the complement), so each
+* lower bit the SAR sets moves the node towards the other end and never past it. Purged
+* to ground, the N side was pulled 1.3 V below ground and its bits weighed half.
+xpurgelown lower purge lower_ref vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpurgelowp lower purge_b lower_ref vh sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * top-plate bus and lower node wiring
 cwx x vss 40f

@@ -48,14 +48,26 @@ xzclampn zn splex_h vss vss sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=1
 * Z reset
 * Holds Z at ground outside the pulse, so it can be minimum size. Thick oxide,
 * because a core NMOS leaks about 100 times more at 85 C.
-xzresetp zp zrstd vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xzresetn zn zrstd vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xzresetp zp zhold vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xzresetn zn zhold vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reset gate: zrst or its delayed copy
+* The reset must close on zrst itself at the end of Done, before the kick dummy falls, which
+* took Z a few uV under ground when the reset waited for zrstd. At release it still opens
+* only when zrstd falls, after the kick has lifted Z.
+* zrstd's PMOS sits on VDD, so the middle node stays low at release and does not kick zor_b.
+xzornp1 zor_mid zrstd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xzornp2 zor_b zrst zor_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xzornn1 zor_b zrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xzornn2 zor_b zrstd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xzorinvn zhold zor_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xzorinvp zhold zor_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Z release kick
 * When zrst falls, Z floats with only about 140 fF on it, and the reset switch
 * alone would leave it a few mV below ground until Y is joined to X. A dummy on
-* the inverted zrst lifts Z by 10 to 25 mV instead. The reset switch sees zrst one
-* inverter later, so the lift comes first, and the 200 kOhm filter keeps the
+* the inverted zrst lifts Z by 10 to 25 mV instead. The reset opens only after zrstd
+* has fallen, so the lift comes first, and the 200 kOhm filter keeps the
 * first inverter's undershoot off Z. The dummy is thick oxide because a core
 * device on Z leaks millivolts away during the bit cycles at 85 C.
 xzinv1n zrstraw zrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -85,4 +97,5 @@ cwzn zn vss 5f
 cwzrstraw zrstraw vss 1f
 cwzrstb zrstb vss 2f
 cwzrstd zrstd vss 2f
+cwzhold zhold vss 2f
 .ends bdc_sampler

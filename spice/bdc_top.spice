@@ -32,7 +32,7 @@ xls_ota_en ota_en ota_en_h ota_en_hb vdd vh vss bdc_levelshift
 
 * sampler, reference and comparator
 xsampler vh vex vinp vinn zp zn xp xn spl_h spl_hb splex_h splex_hb cal_sw_h cal_sw_hb conn_h conn_hb zrst_buf vdd vss bdc_sampler
-xvdacgen vh vex vdac vdac spl_h spl_hb share_h share_hb pre_hb ota_en_h nbias vss bdc_vdacgen
+xvdacgen vh vex vdac vdac spl_h share_h share_hb pre_hb ota_en_h nbias vss bdc_vdacgen
 xcomparator zp zn cmp_clk_buf cmp_out vdd vss bdc_comparator
 
 * range select, lift and bit level shifters, one a line
@@ -111,13 +111,13 @@ xls_b9 b9 b9_h b9_hb vdd vh vss bdc_levelshift
 xls_b10 b10 b10_h b10_hb vdd vh vss bdc_levelshift
 
 * DAC sides: the P side puts a set bit on V_DAC, the N side its complement
-xdacp xp vdac vh vss purge_h
+xdacp xp vdac vh vss purge_h purge_hb vss
 + sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h sel8_h sel9_h sel10_h sel11_h sel12_h sel13_h sel14_h sel15_h sel16_h sel17_h sel18_h sel19_h sel20_h sel21_h sel22_h sel23_h sel24_h sel25_h sel26_h sel27_h sel28_h sel29_h sel30_h
 + sel0_hb sel1_hb sel2_hb sel3_hb sel4_hb sel5_hb sel6_hb sel7_hb sel8_hb sel9_hb sel10_hb sel11_hb sel12_hb sel13_hb sel14_hb sel15_hb sel16_hb sel17_hb sel18_hb sel19_hb sel20_hb sel21_hb sel22_hb sel23_hb sel24_hb sel25_hb sel26_hb sel27_hb sel28_hb sel29_hb sel30_hb
 + m0_hb m1_hb m2_hb m3_hb m4_hb m5_hb m6_hb m7_hb m8_hb m9_hb m10_hb m11_hb m12_hb m13_hb m14_hb m15_hb m16_hb m17_hb m18_hb m19_hb m20_hb m21_hb m22_hb m23_hb m24_hb m25_hb m26_hb m27_hb m28_hb m29_hb m30_hb
 + b0_hb b1_hb b2_hb b3_hb b4_hb b5_hb b6_hb b7_hb b8_hb b9_hb b10_hb
 + bdc_cdac
-xdacn xn vdac vh vss purge_h
+xdacn xn vdac vh vss purge_h purge_hb vdac
 + sel0_h sel1_h sel2_h sel3_h sel4_h sel5_h sel6_h sel7_h sel8_h sel9_h sel10_h sel11_h sel12_h sel13_h sel14_h sel15_h sel16_h sel17_h sel18_h sel19_h sel20_h sel21_h sel22_h sel23_h sel24_h sel25_h sel26_h sel27_h sel28_h sel29_h sel30_h
 + sel0_hb sel1_hb sel2_hb sel3_hb sel4_hb sel5_hb sel6_hb sel7_hb sel8_hb sel9_hb sel10_hb sel11_hb sel12_hb sel13_hb sel14_hb sel15_hb sel16_hb sel17_hb sel18_hb sel19_hb sel20_hb sel21_hb sel22_hb sel23_hb sel24_hb sel25_hb sel26_hb sel27_hb sel28_hb sel29_hb sel30_hb
 + m0_hb m1_hb m2_hb m3_hb m4_hb m5_hb m6_hb m7_hb m8_hb m9_hb m10_hb m11_hb m12_hb m13_hb m14_hb m15_hb m16_hb m17_hb m18_hb m19_hb m20_hb m21_hb m22_hb m23_hb m24_hb m25_hb m26_hb m27_hb m28_hb m29_hb m30_hb

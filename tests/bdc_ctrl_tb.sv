@@ -120,7 +120,7 @@ module bdc_ctrl_tb;
         wait (share === 1'b1);
         selected_count = $countones(sel);
         lifted_count = $countones(m);
-        expect_true(selected_count == 12 && lifted_count == 8,
+        expect_true(selected_count == 12 && lifted_count == 9,
                     $sformatf("MSEL 5 gave %0d selected, %0d lifted", selected_count, lifted_count));
         @(negedge clk) pd = 1'b1;
         repeat (3) @(negedge clk);

@@ -109,10 +109,22 @@ def test_settle_time_sees_a_late_kick():
     assert figures.settle_time(waves)[0] == pytest.approx(25.5e-6, abs=20e-9)
 
 
+def dac_nodes(time, dipped="lowern"):
+    """Purge ends at 5 us; one node dips to -0.2 V inside the window and lower outside it."""
+    columns = {"purge": VDD - step(time, 5e-6), "xp": np.full_like(time, 1.0),
+               "xn": np.full_like(time, 0.9), "lowerp": np.full_like(time, 0.5),
+               "lowern": np.full_like(time, 0.6)}
+    columns[dipped] = np.where((time > 45e-6) & (time < 45.1e-6), -0.2, columns[dipped])
+    columns[dipped] = np.where(time < 2e-6, -0.5, columns[dipped])
+    columns[dipped] = np.where(time > 56e-6, -0.7, columns[dipped])
+    return columns
+
+
 def test_convert_figures(tmp_path):
     time = np.arange(0, 60e-6, 10e-9)
     columns = conversion(time, 770, 52e-6, {
-        "vex": step(time, 7.5e-6, 0, 3.1) - step(time, 7.67e-6, 0, 3.1),
+        **dac_nodes(time),
+        "vex": step(time, 7.5e-6, 0, 3.1) - step(time, 7.8e-6, 0, 3.1),
         "spl": step(time, 7.5e-6) - step(time, 7.67e-6),
         "vdac": np.where(time < 10e-6, 3.2, 2.8),
         "zp": np.full_like(time, 0.3), "zn": np.full_like(time, 0.4),
@@ -123,14 +135,37 @@ def test_convert_figures(tmp_path):
     found = figures.convert(str(tmp_path))
     assert found["code"] == 770
     assert found["code_error_lsb"] == pytest.approx(2.0)
-    assert found["vex_high_ns"] == pytest.approx(170, abs=2)
+    assert found["vex_high_ns"] == pytest.approx(300, abs=2)
     assert found["vz_margin_mv"] == pytest.approx(300, abs=0.5)
     assert found["vdac_settle_us"] == pytest.approx(2.5, abs=0.02)
+    assert found["dac_node_min_mv"] == pytest.approx(-200, abs=0.5)
+    assert found["vdac_ratio_error_pct"] == pytest.approx((1 - 2.8 / 3.1 * 11 / 10) * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("dipped", ["xp", "lowern", "lowerp", "xn"])
+def test_dac_node_minimum_finds_the_lowest_node(dipped):
+    time = np.arange(0, 60e-6, 10e-9)
+    waves = {"time": time, "vdd": np.full_like(time, VDD), **dac_nodes(time, dipped),
+             "zrst": VDD - step(time, 40e-6) + step(time, 53e-6)}
+    assert figures.dac_node_minimum(waves) == pytest.approx(-0.2)
+
+
+def test_vdac_ratio_reads_vex_when_the_samplers_open():
+    # VEX droops from 3.2 V to 3.1 V over 300 ns; the samplers open 170 ns in, at 3.1433 V,
+    # and V_DAC is 2.8 V at the first decision. The pulse's rising edge would give 0.875.
+    time = np.arange(0, 60e-6, 10e-9)
+    droop = np.clip((time - 7.5e-6) / 0.3e-6, 0, 1)
+    vex = np.where((time >= 7.5e-6) & (time < 7.8e-6), 3.2 - 0.1 * droop, 0.0)
+    waves = {"time": time, "vdd": np.full_like(time, VDD), "vex": vex,
+             "spl": step(time, 7.5e-6) - step(time, 7.67e-6),
+             "cmp_clk": step(time, 42e-6), "vdac": np.full_like(time, 2.8)}
+    assert figures.vdac_ratio(waves) == pytest.approx(2.8 / (3.2 - 0.1 * 17 / 30), rel=2e-3)
 
 
 def test_convert_at_msel_12_has_no_code_error(tmp_path):
     time = np.arange(0, 60e-6, 10e-9)
     columns = conversion(time, 600, 52e-6, {
+        **dac_nodes(time),
         "vex": step(time, 7.5e-6, 0, 3.1) - step(time, 7.67e-6, 0, 3.1),
         "spl": step(time, 7.5e-6) - step(time, 7.67e-6), "vdac": np.full_like(time, 2.8),
         "zp": np.full_like(time, 0.3), "zn": np.full_like(time, 0.4),

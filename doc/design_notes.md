@@ -103,3 +103,56 @@ switches now sit on the source side.
 
 **The pbias kick doubled the shortest pulse.** Turning the mirrors on draws channel charge through
 pbias. A 1 pF capacitor from pbias to VDD holds it.
+
+## Accuracy repairs of the first whole circuit
+
+The first whole-circuit run read up to 29 LSB high at ff_hot and missed the ramp by half an LSB
+at tt. Reading its waveforms decision by decision gave the faults below.
+
+**The N side's lower array clamped below ground.** The N side drives the complement of the bits,
+so at the purge its five lower plates sat on V_DAC while the lower node was grounded. Every lower
+bit the SAR then set pulled the floating node down, to -1.28 V at tt, where the off purge switch
+clamped it, and the five lower bits weighed about half. The lower node now has a transmission-gate
+purge to its own reference: ground on the P side, whose plates start on ground, and the rail on
+the N side, whose plates start on the rail. Each side then moves only towards the other end. The
+convert bench prints the lowest of both X nodes and both lower nodes from the end of the purge to
+the end of Done (`dac_node_min_mv`); it is -5.9 mV at tt MSEL 31 (schematic, `signoff sim
+signoff/lerbridgeadc.toml convert --corner tt`), from the lift and start code landing in the same
+cycle, against 1.28 V under ground before. The code error at tt MSEL 31 fell from 9 to 1 LSB with
+this fix alone.
+
+**V_DAC was 2 % to 6 % short of 10/11 of the excitation.** We probed the generator alone (vdacgen
+bench, tt, MSEL 31, schematic) at the end of the pulse, after the join and at the time of the
+first decision:
+
+| Node | End of pulse | 50 ns later | After the join | First decision |
+|---|---|---|---|---|
+| VEX | 3.158 V | 0.003 V | | |
+| EXS | 3.165 V | 3.094 V | 2.810 V | 2.809 V |
+| V_DAC | | | | 2.810 V |
+
+The join (10/11 within 0.1 %) and the buffer (0.4 mV of offset) were sound. The loss was in the
+C_EXS sampler. Its PMOS switch took its gate from the level shifter's rising output spl_hb, which
+took about 10 ns to pass the threshold, while the excitation switch opened 6 ns after spl and VEX
+fell to zero. EXS followed VEX down through the still-closed switch and lost 70 mV (2.2 %). The
+input samplers are NMOS on the falling spl_h and were already open, so only the reference lost
+its charge. At ff_hot the faster excitation pull-down made it 6 %. The switch gate now comes from
+a local hv inverter on spl_h, which opens the switch within about a nanosecond of the input
+samplers, and the dummy follows one inverter later. The ratio error at the first decision is now
+0.1 % at every corner on the generator alone and in the whole circuit (vdacgen and convert
+benches, schematic), and the code error at three-quarter scale is 4 to 5 LSB at all three
+corners against 9, 1 and 29 before.
+
+**The lift table left Z near ground at MSEL 12.** The table followed two thirds of the unary
+cells and ignored the binary array and the wiring in C_X. With C_X = 44.3 C_u a selected cell plus
+40 C_u, and Z's common mode 0.95 (alpha · 10/11 - 1/2) · V_EX, the lifted count is now chosen for
+every MSEL to put Z nearest 0.3 V at 3.15 V of excitation: floor((2 · MSEL + 3) / 3) cells, one more
+than before at two ranges in three. Z then stays between 0.2 V and 0.41 V over 2.8 V to 3.5 V at
+every range. In the convert runs (schematic) Z at the first decision sits at 0.24 V to 0.42 V
+over the three corners and MSEL 12 and 31.
+
+**Z went a few microvolts under ground at the edges of the Z reset.** At the end of Done the kick
+dummy falls one inverter after zrst rises, before the delayed reset closed. The reset gate is now
+zrst OR its delayed copy, so it closes on zrst itself and opens only after the kick has lifted Z.
+A first version with a second reset switch on zrst alone opened that switch before the kick and
+took Z 2.7 mV under ground at Connect.
