@@ -76,3 +76,10 @@ $(LAYOUT_DIR)/bdc_vdacgen.gds: layout/bdc_vdacgen.tcl layout/extblock.py
 $(LAYOUT_DIR)/bdc_vdacgen.spice: spice/bdc_vdacgen.spice
 	@mkdir -p $(@D)
 	grep -v '^c' $< > $@
+
+# A mismatched sample calibrated at MSEL 31 and converted balanced at MSEL 12, and the reverse,
+# outside CI. The residual is recorded in doc/offset_across_range.md.
+.PHONY: offset-range
+offset-range: build
+	$(SIGNOFF) sim tests/offset_range/offset_range.toml offset_range --corner tt --samples 2 \
+		| tee build/offset_range.log

@@ -1,7 +1,7 @@
 * Bench board around the chip: battery and decap, VDD, bridge, clock, bias and logic pins
 * The deck sets imbalance, msel, cal, b_os, trim, vbat and pd_fall, and for a second
-* conversion pd_rise, pd_fall2, vbat2 and cal2 at the time second_setting. It drives the nodes
-* ripple (volts, subtracted from VH and VDD) and recharge (above 0.6 V shorts the 15 kOhm),
+* conversion pd_rise, pd_fall2, vbat2, cal2 and msel_second at the time second_setting. It drives
+* the nodes ripple (volts, subtracted from VH and VDD) and recharge (above 0.6 V shorts the 15 kOhm),
 * and names the controller model bdc_ctrl_model.
 
 * One threshold at half VDD: a band between in_low and in_high gives Icarus an unknown level,
@@ -57,15 +57,20 @@ rpd pd_source pd 1k
 .func bit_of(value, index) {floor(value/pow(2, index)) - 2*floor(value/pow(2, index+1))}
 vcal cal_source 0 pwl(0 {vdd*cal} {second_setting} {vdd*cal} {second_setting+5n} {vdd*cal2})
 rcal cal_source cal 1k
-vmsel0 msel0_source 0 {vdd*bit_of(msel, 0)}
+vmsel0 msel0_source 0 pwl(0 {vdd*bit_of(msel, 0)} {second_setting} {vdd*bit_of(msel, 0)}
++ {second_setting+5n} {vdd*bit_of(msel_second, 0)})
 rmsel0 msel0_source msel0 1k
-vmsel1 msel1_source 0 {vdd*bit_of(msel, 1)}
+vmsel1 msel1_source 0 pwl(0 {vdd*bit_of(msel, 1)} {second_setting} {vdd*bit_of(msel, 1)}
++ {second_setting+5n} {vdd*bit_of(msel_second, 1)})
 rmsel1 msel1_source msel1 1k
-vmsel2 msel2_source 0 {vdd*bit_of(msel, 2)}
+vmsel2 msel2_source 0 pwl(0 {vdd*bit_of(msel, 2)} {second_setting} {vdd*bit_of(msel, 2)}
++ {second_setting+5n} {vdd*bit_of(msel_second, 2)})
 rmsel2 msel2_source msel2 1k
-vmsel3 msel3_source 0 {vdd*bit_of(msel, 3)}
+vmsel3 msel3_source 0 pwl(0 {vdd*bit_of(msel, 3)} {second_setting} {vdd*bit_of(msel, 3)}
++ {second_setting+5n} {vdd*bit_of(msel_second, 3)})
 rmsel3 msel3_source msel3 1k
-vmsel4 msel4_source 0 {vdd*bit_of(msel, 4)}
+vmsel4 msel4_source 0 pwl(0 {vdd*bit_of(msel, 4)} {second_setting} {vdd*bit_of(msel, 4)}
++ {second_setting+5n} {vdd*bit_of(msel_second, 4)})
 rmsel4 msel4_source msel4 1k
 vb_os0 b_os0_source 0 {vdd*bit_of(b_os, 0)}
 rb_os0 b_os0_source b_os0 1k

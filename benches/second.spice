@@ -6,3 +6,4 @@
 .param second_setting=56.2u
 .param pd_fall2=63.318u
 vrecharge recharge 0 pwl(0 1.2 3u 1.2 3.01u 0 56.7u 0 56.71u 1.2 61.7u 1.2 61.71u 0)
+.param msel_second={msel}

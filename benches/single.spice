@@ -5,3 +5,4 @@
 .param second_setting=1
 .param vbat2={vbat}
 .param cal2={cal}
+.param msel_second={msel}

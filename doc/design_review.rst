@@ -5,7 +5,8 @@ The plan of lerbridgeadc was read, before any design work, by reviewers who had 
 and who had only the specification and the plan. They worked concrete cases through it by hand
 and reported the faults below, each with its failing case. The plan was then changed. A second
 reading of the plan and the specification, also by hand, added the cases S1 to S3. The last
-column names the bench, row or test that covers each finding in this project.
+column names the bench, row or test that covers each finding in this project. The first whole
+circuit was then read the same way, decision by decision from its waveforms, which gave L1 to L7.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,54 @@ column names the bench, row or test that covers each finding in this project.
      - high
      - DONE is cleared asynchronously while PD is high, and DATA stays readable.
      - Controller testbench (DONE low at once with PD high, DATA kept).
+   * - L1
+     - tt, MSEL 31, imbalance -0.4 %: the N side's lower array, purged to ground with its plates
+       on V_DAC, was pulled to -1.28 V by the lower bits and clamped by the off purge switch, so
+       those bits weighed about half and the ramp ran 64 codes a step against 66.3.
+     - high
+     - The lower node is purged to ground on the P side and to the rail on the N side, each with
+       its plates in their purge state, so no code takes it past either supply.
+     - Own row ``dac_node_min`` (convert bench, both X nodes and both lower nodes, at least
+       -100 mV at every corner); row ``ramp_code_error``.
+   * - L2
+     - V_DAC at the first decision was 0.892 (tt) and 0.855 (ff_hot) of VEX at the end of the
+       pulse against 10/11, and ff_hot read 29 LSB high.
+     - high
+     - The C_EXS switch took its gate from the shifter's slow rising output and stayed closed
+       while the excitation fell. It now opens on the fast edge through a local inverter.
+     - Own rows ``vdac_ratio`` (convert bench) and ``vdacgen_ratio`` (vdacgen bench, generator
+       alone), at most 0.5 % at every corner; rows ``convert_code_error`` and ``ratiometric``.
+   * - L3
+     - ff_hot, MSEL 12: the lift table, two thirds of the unary cells, ignored the binary array
+       and wiring in C_X, and Z fell to -176 mV.
+     - medium
+     - The lifted count is floor((2 MSEL + 3) / 3), from the real C_X, which puts Z between
+       0.2 V and 0.41 V for an excitation of 2.8 V to 3.5 V at every range.
+     - Row ``comparator_window`` at MSEL 12 and 31, and own row ``comparator_window_msel20`` at
+       ff_hot.
+   * - L4
+     - The gate-level energy run stopped at 6.14 us with a time step too small at the decap, so
+       the energy row was not judged.
+     - high
+     - See doc/design_notes.md, section on the energy bench.
+     - Row ``energy``.
+   * - L5
+     - Offset sample 3 stopped at 48.9 us, and ripple at ss_cold stopped on a time reversal in
+       the Icarus shim of d_cosim.
+     - medium
+     - See doc/design_notes.md, section on runs that stop.
+     - Rows ``raw_offset`` and ``supply_ripple`` running to the end.
+   * - L6
+     - ff_hot, mismatch sample 1: the calibration conversion and the balanced conversion after
+       it differed by 8 LSB.
+     - medium
+     - Rechecked after L1 and L2, which removed the fast corner's 29 LSB error.
+     - Row ``trimmed_offset``.
+   * - L7
+     - tt and ss_cold, MSEL 31: the kick dummy fell before the Z reset closed at the end of Done
+       and took Z 1.6 uV under ground for 25 ps.
+     - low
+     - The reset gate is zrst OR its delayed copy, so it closes on zrst itself, before the kick
+       falls, and still opens after the kick at Connect.
+     - Row ``comparator_window``.
+

@@ -51,30 +51,26 @@ xzclampn zn splex_h vss vss sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=1
 xzresetp zp zhold vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xzresetn zn zhold vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reset gate: zrst or its delayed copy
+* reset gate: zrst or its filtered copy
 * The reset must close on zrst itself at the end of Done, before the kick dummy falls, which
-* took Z a few uV under ground when the reset waited for zrstd. At release it still opens
-* only when zrstd falls, after the kick has lifted Z.
-* zrstd's PMOS sits on VDD, so the middle node stays low at release and does not kick zor_b.
-xzornp1 zor_mid zrstd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xzornp2 zor_b zrst zor_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xzornn1 zor_b zrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xzornn2 zor_b zrstd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xzorinvn zhold zor_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xzorinvp zhold zor_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* took Z a few uV under ground when the reset waited for the filtered edge. A NAND of zrstraw
+* and zrstb closes it on zrst and opens it only once zrstb has lifted Z. The fast input is the
+* lower NMOS, so the stack's middle node never shares charge with the reset gate at release.
+xzholdp1 zhold zrstraw vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xzholdp2 zhold zrstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xzholdn1 zhold zrstb zhold_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xzholdn2 zhold_mid zrstraw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Z release kick
 * When zrst falls, Z floats with only about 140 fF on it, and the reset switch
 * alone would leave it a few mV below ground until Y is joined to X. A dummy on
-* the inverted zrst lifts Z by 10 to 25 mV instead. The reset opens only after zrstd
-* has fallen, so the lift comes first, and the 200 kOhm filter keeps the
+* the inverted zrst lifts Z by 10 to 25 mV instead. The reset opens only once zrstb
+* has risen past the NAND's threshold, so the lift comes first, and the 200 kOhm filter keeps the
 * first inverter's undershoot off Z. The dummy is thick oxide because a core
 * device on Z leaks millivolts away during the bit cycles at 85 C.
 xzinv1n zrstraw zrst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xzinv1p zrstraw zrst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xzfilter zrstraw zrstb vss rhigh w=0.5u l=75u
-xzinv2n zrstd zrstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xzinv2p zrstd zrstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xzkickp zp zrstb zp vss sg13_hv_nmos w=0.5u l=2.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xzkickn zn zrstb zn vss sg13_hv_nmos w=0.5u l=2.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -96,6 +92,5 @@ cwzp zp vss 5f
 cwzn zn vss 5f
 cwzrstraw zrstraw vss 1f
 cwzrstb zrstb vss 2f
-cwzrstd zrstd vss 2f
 cwzhold zhold vss 2f
 .ends bdc_sampler
