@@ -51,7 +51,7 @@ clean:
 	rm -rf build
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. It
-# takes about 40 minutes on two cores and rewrites doc/crossings.md.
+# takes about 45 minutes on two cores and rewrites doc/crossings.md.
 .PHONY: crossings
 crossings:
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py
