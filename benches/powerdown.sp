@@ -9,6 +9,7 @@ lerbridgeadc powerdown: PD rises 80 ns into the sampling pulse, then VH current 
 .param pd_rise=9.404u
 .param pd_fall2=1
 .param second_setting=1
+.param msel_second={msel}
 .param vbat2={vbat}
 .param cal2={cal}
 .include $ROOT/benches/board.spice

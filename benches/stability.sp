@@ -28,6 +28,8 @@ lbreak vdac vfb 1g
 * Floating nodes (the held EXS node, deselected top plates) get 10 pS to ground, enough for
 * the operating point and far below the buffer's output conductance.
 .option rshunt=1e11 itl1=500
+* KLU finds no operating point for this deck, so it takes the sparse solver.
+.option sparse
 .nodeset v(vdac)={vex*10/11} v(vfb)={vex*10/11} v(xp)=0 v(xn)=0
 cbreak vfb stimulus 1
 vstimulus stimulus 0 dc 0 ac 1

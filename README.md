@@ -26,29 +26,19 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 
 ## Results
 
-Figures are from the schematic (every analog block as hand-written transistors with estimated
-wire loads), from `signoff run signoff/lerbridgeadc.toml` as `.ci/run` ran it in a clean clone of
-commit 4e2b883. The V_DAC generator is
-not drawn yet, so no figure comes from an extracted layout. A row not met, or not built, is
-listed in signoff/pending.
+Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml on commit
+RUNCOMMIT, RUNWHERE. Every analog block is simulated as hand-written transistors with estimated
+wire loads (the schematic), except the V_DAC generator, which every bench simulates from its drawn
+layout, extracted by Magic. A row not met, or not built, is listed in signoff/pending.
 
-| Row | Figure | Limit | Corners | Met |
-|---|---|---|---|---|
-| ramp_code_error | 16.5 LSB worst of 16 points (+1.47 %) | at most 16 | tt | no |
-| convert_code_error | 9 / 1 / 29 LSB | at most 16 | tt / ss_cold / ff_hot, MSEL 31 | no (ff_hot) |
-| comparator_window | -0.0017 / -18 mV at tt, -0.0011 / -0.0013 at ss_cold, -33 / -176 at ff_hot | at least 0 | MSEL 31 / 12 | no |
-| vdac_settle | 16.0 / 17.2 / 15.5 us (MSEL 31) | at most 50 | tt / ss_cold / ff_hot | yes |
-| energy | not measured: the gate-level run stops at 6.1 us (timestep too small) | at most 2.5 | tt | no |
-| ratiometric | 0 / 2 LSB, not measured at ff_hot (clipped) | at most 4 | tt / ss_cold / ff_hot | no (ff_hot) |
-| supply_ripple | 3 / 0 / 5 LSB (the ss_cold run of commit 4e2b883 stopped on an Icarus time reversal; 0 is from the run before) | at most 2 | tt / ss_cold / ff_hot | no |
-| powerdown_current | 7.3 nA | at most 10 | ff_hot | yes |
-| raw_offset | 1 to 20 LSB in seven samples, one sample stopped | at most 32 | tt, 8 samples | no |
-| trimmed_offset | 0, 0 / 1, 0 / 8, 0 LSB | at most 2 | tt / ss_cold / ff_hot, 2 samples | no (ff_hot) |
-| pulse_shortest | 49.6 ns worst | at most 60 | all | yes |
-| pulse_longest | 417 ns worst | at least 240 | all | yes |
-| pulse_nominal | 168.9 ns (trim 13) | 153 to 187 | tt | yes |
-| vdac_phase_margin | 71.9 degrees worst | at least 45 | all, MSEL 12 and 31 | yes |
-| model_agreement, snr, logic and flow rows | not built | | | no |
+| Row | Figure | Limit | Corners | Source | Met |
+|---|---|---|---|---|---|
+RESULTROWS
+
+The drawn V_DAC generator (layout/bdc_vdacgen.tcl, `make layout`) measures 190.8 um by 300.3 um
+(57,302 um2). It passes the kit's KLayout DRC and matches its schematic in Magic and netgen.
+
+![V_DAC generator layout](doc/bdc_vdacgen_layout.png)
 
 ## Use
 
@@ -56,20 +46,21 @@ listed in signoff/pending.
 |---|---|
 | `make convert` | one conversion at three-quarter scale, tt, MSEL 12 and 31, whole circuit with the controller |
 | `make check` | the test command: builds from source, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | draws the V_DAC generator into build/layout/ |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md |
+| `make offset-range` | a mismatched sample calibrated at MSEL 31 and converted at MSEL 12, and the reverse, outside CI |
 
 `make test` runs only the controller's Icarus testbench and the tests of the bench measurements.
 
 The tools it needs are make, Icarus Verilog 13 (with ngspice's ivlng library for d_cosim), Yosys
-with read_slang, ngspice 45 with XSPICE, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+with read_slang, ngspice 45 with XSPICE and KLU, Magic, Python 3 with NumPy, pytest and the
+klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
-One conversion at tt, MSEL 31, with the controller in d_cosim, took 5.1 minutes in CI's run
-(from its run folder's first and last file, with eight runs sharing the eight cores of this
-machine), which is over the budget of 4 CPU minutes that the plan sets. The energy run with the
-gate-level controller stopped after 6.1 us of simulated time, so its cost is not known yet. The
-whole of `.ci/run` in a clean clone took 39 minutes (277 CPU minutes) and ended in SIGNOFF FAIL,
-because that energy stop was not yet on the pending list; it is now.
+## Simulation time
+
+CPUTEXT
 
 ## Pins
 

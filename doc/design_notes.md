@@ -156,3 +156,29 @@ dummy falls one inverter after zrst rises, before the delayed reset closed. The 
 zrst OR its delayed copy, so it closes on zrst itself and opens only after the kick has lifted Z.
 A first version with a second reset switch on zrst alone opened that switch before the kick and
 took Z 2.7 mV under ground at Connect.
+
+**The comparator window still reads a few microvolts under ground at Connect.** Three attempts
+were made, each on the convert bench at tt, MSEL 31 (schematic except for the extracted V_DAC
+generator in the third):
+
+1. A second reset pair on zrst itself, in parallel with the delayed one. The Done edge was clean,
+   but at Connect this pair opened before the kick and took Z 2.7 mV under ground.
+2. One reset pair on zrst OR its delayed copy (NOR and inverter). Z read -4.2 uV at Connect, and
+   -7.9 uV with the NOR's PMOS stack swapped, because the stack's middle node shared its charge
+   with the reset gate.
+3. A NAND of zrstraw and the filtered zrstb drives the reset, with the fast input on the lower
+   NMOS. The Done edge stays clean and Z dips 2.0 uV for about 50 ps at the moment the zrst
+   buffer switches, while the reset is still closed. Held at ground, Z already rests at -0.09 uV.
+
+What is left is supply and gate coupling onto a node that a closed switch holds at ground, far
+from the few hundred millivolts at which a junction on Z would conduct. A hold level a few
+millivolts above ground would clear the row, and is the next step. The row stays pending.
+
+## Simulation time
+
+**A conversion took 7.8 CPU minutes** at tt with the machine loaded (ten single-threaded runs on
+eight logical cores), against a budget of 4. The KLU solver cut the vdacgen bench from 2.6 to
+2.25 CPU minutes with the same figures to five digits, and a step limit of 25 ns instead of 10 ns
+cut a conversion to 6.7 CPU minutes with the same code, window, settling and ratio (tt, MSEL 31).
+A relative tolerance of 1e-3 cut it to 5.0 minutes but put a -543 mV spike on Z, so it was not
+taken.
