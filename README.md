@@ -27,13 +27,30 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 ## Results
 
 Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml on commit
-RUNCOMMIT, RUNWHERE. Every analog block is simulated as hand-written transistors with estimated
+34fec51, run in its working tree (CI's run of the clean clone is pending). Every analog block is simulated as hand-written transistors with estimated
 wire loads (the schematic), except the V_DAC generator, which every bench simulates from its drawn
 layout, extracted by Magic. A row not met, or not built, is listed in signoff/pending.
 
 | Row | Figure | Limit | Corners | Source | Met |
 |---|---|---|---|---|---|
-RESULTROWS
+| ramp_code_error | 8.1 LSB worst of 16 points (+2.0 %) | at most 16 | tt | schematic, V_DAC generator extracted | yes |
+| convert_code_error | 4 / 5 / 4 LSB | at most 16 | tt / ss_cold / ff_hot, MSEL 31 | same | yes |
+| comparator_window | -0.0035 / -0.0044 / -0.0033 mV worst of MSEL 12 and 31 | at least 0 | tt / ss_cold / ff_hot | same | no |
+| vdac_settle | 13.9 / 15.8 / 12.0 us worst of MSEL 12 and 31 | at most 50 | tt / ss_cold / ff_hot | same | yes |
+| energy | not measured: the gate-level run stops at 5.7 us | at most 2.5 | tt | | no |
+| ratiometric | 8 / 7 / 7 LSB | at most 4 | tt / ss_cold / ff_hot | same | no |
+| supply_ripple | 2 / stopped / 1 LSB | at most 2 | tt / ss_cold / ff_hot | same | no (ss_cold) |
+| powerdown_current | 7.3 nA | at most 10 | ff_hot | same | yes |
+| raw_offset | 0 to 14 LSB in 8 samples | at most 32 | tt | same | yes |
+| trimmed_offset | 0 LSB in every sample | at most 2 | tt / ss_cold / ff_hot, 2 samples | same | yes |
+| pulse_shortest, pulse_longest, pulse_nominal | as in the earlier run: 49.6 ns worst, 417 ns worst, 168.9 ns | at most 60, at least 240, 153 to 187 | all, all, tt | schematic | yes |
+| vdac_phase_margin | 68.9 degrees worst | at least 45 | all, MSEL 12 and 31 | schematic, V_DAC generator extracted | yes |
+| dac_node_min (own row) | -8.2 mV worst | at least -100 | all, MSEL 12 and 31 | same | yes |
+| vdac_ratio (own row) | 0.036 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
+| comparator_window_msel20 (own row) | -0.0032 mV | at least 0 | ff_hot, MSEL 20 | same | no |
+| vdacgen_settle (vdacgen) | 14.0 / 15.9 / 11.9 us worst of MSEL 12 and 31 (tt / ss_cold / ff_hot) | at most 50 | all, MSEL 12 and 31 | extracted | yes |
+| vdacgen_ratio (vdacgen, own row) | 0.056 % worst | at most 0.5 | all, MSEL 12 and 31 | extracted | yes |
+| model_agreement, snr, logic and flow rows | not built | | | | no |
 
 The drawn V_DAC generator (layout/bdc_vdacgen.tcl, `make layout`) measures 190.8 um by 300.3 um
 (57,302 um2). It passes the kit's KLayout DRC and matches its schematic in Magic and netgen.
@@ -60,7 +77,12 @@ that everything that failed is on the pending list.
 
 ## Simulation time
 
-CPUTEXT
+A conversion with the controller in d_cosim took 6.7 CPU minutes at tt, MSEL 31, with ten
+single-threaded runs sharing the eight logical cores (user time of one run), which is over the
+budget of 4 CPU minutes. The KLU solver and a 25 ns step limit took it down from 7.8 minutes
+(doc/design_notes.md, section on simulation time). Both configurations' `signoff run` together
+took 74 minutes and 406 CPU minutes in the working tree of commit 34fec51, with other runs on the
+machine, which is over the 300 CPU minutes that CI should stay under.
 
 ## Pins
 

@@ -182,3 +182,18 @@ eight logical cores), against a budget of 4. The KLU solver cut the vdacgen benc
 cut a conversion to 6.7 CPU minutes with the same code, window, settling and ratio (tt, MSEL 31).
 A relative tolerance of 1e-3 cut it to 5.0 minutes but put a -543 mV spike on Z, so it was not
 taken.
+
+## Open after the repairs
+
+**The ratiometric shift is 7 to 8 LSB.** The ratiometric bench converts +1.9 % with the battery at
+3.0 V and then 3.6 V, and reads 972 and 980 at tt (nominal 984). Probing both conversions of one
+run (tt, schematic with the extracted V_DAC generator) showed the sampled differential input at
+1.9049 % and 1.9064 % of VEX and V_DAC at 0.9075 of EXS in both, so the analog samples are
+ratiometric. The codes part in the last three decisions: there the comparator decides for the DAC
+side with residues of -0.53, -0.73 and -0.84 mV on Z, while its evaluation kicks Z_P - Z_N by
++0.7 to +1.3 mV. A 0.1 mV change of the residue at the 8-LSB decision therefore moves the code by
+8 instead of 1, and every conversion ends about 7 LSB below its input near full scale. With both
+conversions at 3.3 V the run still read 972 and 980 at a 25 ns step limit, and took the same
+decisions twice at 10 ns, so the two codes part wherever a residue sits near a decision. The
+bench itself gave 8 LSB at 10 ns as at 25 ns. This is a first attempt at the cause; the comparator's kickback
+onto the floating Z nodes is the next thing to change.

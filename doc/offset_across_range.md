@@ -10,7 +10,7 @@ bench benches/offset_range.sp, limit 2 LSB as for the trimmed offset).
 
 | Run | Calibrated at | Converted at | Residual | Result |
 |---|---|---|---|---|
-| `make offset-range`, schematic with the extracted V_DAC generator, commit c7d9bd3 | MSEL 31 | MSEL 12 | not measured | miss |
+| `make offset-range`, schematic with the extracted V_DAC generator, commit 34fec51 | MSEL 31 | MSEL 12 | not measured | miss |
 | same | MSEL 12 | MSEL 31 | not measured | miss |
 
 All four runs (two samples each way) stopped at signoff's 30-minute limit for one run, because
