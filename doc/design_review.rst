@@ -142,13 +142,15 @@ circuit was then read the same way, decision by decision from its waveforms, whi
      - The gate-level energy run stopped at 6.14 us with a time step too small at the decap, so
        the energy row was not judged.
      - high
-     - See doc/design_notes.md, section on the energy bench.
+     - Not fixed yet: a gear step across the flip-flops' clock edges reaches a NaN iterate at
+       trtol 7; trtol 1 is the candidate (design notes, runs that stop).
      - Row ``energy``.
    * - L5
      - Offset sample 3 stopped at 48.9 us, and ripple at ss_cold stopped on a time reversal in
        the Icarus shim of d_cosim.
      - medium
-     - See doc/design_notes.md, section on runs that stop.
+     - Offset runs to the end in all eight samples after the repairs; the ripple stop at ss_cold
+       is not fixed yet (design notes, runs that stop).
      - Rows ``raw_offset`` and ``supply_ripple`` running to the end.
    * - L6
      - ff_hot, mismatch sample 1: the calibration conversion and the balanced conversion after

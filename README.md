@@ -26,10 +26,13 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 
 ## Results
 
-Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml on commit
-34fec51, run in its working tree (CI's run of the clean clone is pending). Every analog block is simulated as hand-written transistors with estimated
-wire loads (the schematic), except the V_DAC generator, which every bench simulates from its drawn
-layout, extracted by Magic. A row not met, or not built, is listed in signoff/pending.
+Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as
+`.ci/run` ran them in a clean clone of commit 9148af7. Every analog block is simulated as
+hand-written transistors with estimated wire loads (the schematic), except the V_DAC generator,
+which every bench simulates from its drawn layout, extracted by Magic. A row not met, or not
+built, is listed in signoff/pending. Both planted faults of this stage are caught: the halved
+Miller capacitor (vdac_phase_margin, 39.7 to 46.8 degrees, five of six runs under 45) and a wire
+drawn over the divider node (vdacgen_ratio).
 
 | Row | Figure | Limit | Corners | Source | Met |
 |---|---|---|---|---|---|
@@ -43,7 +46,7 @@ layout, extracted by Magic. A row not met, or not built, is listed in signoff/pe
 | powerdown_current | 7.3 nA | at most 10 | ff_hot | same | yes |
 | raw_offset | 0 to 14 LSB in 8 samples | at most 32 | tt | same | yes |
 | trimmed_offset | 0 LSB in every sample | at most 2 | tt / ss_cold / ff_hot, 2 samples | same | yes |
-| pulse_shortest, pulse_longest, pulse_nominal | as in the earlier run: 49.6 ns worst, 417 ns worst, 168.9 ns | at most 60, at least 240, 153 to 187 | all, all, tt | schematic | yes |
+| pulse_shortest, pulse_longest, pulse_nominal | 49.6 ns worst, 416.8 ns worst, 168.9 ns | at most 60, at least 240, 153 to 187 | all, all, tt | schematic | yes |
 | vdac_phase_margin | 68.9 degrees worst | at least 45 | all, MSEL 12 and 31 | schematic, V_DAC generator extracted | yes |
 | dac_node_min (own row) | -8.2 mV worst | at least -100 | all, MSEL 12 and 31 | same | yes |
 | vdac_ratio (own row) | 0.036 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
@@ -77,12 +80,27 @@ that everything that failed is on the pending list.
 
 ## Simulation time
 
-A conversion with the controller in d_cosim took 6.7 CPU minutes at tt, MSEL 31, with ten
-single-threaded runs sharing the eight logical cores (user time of one run), which is over the
-budget of 4 CPU minutes. The KLU solver and a 25 ns step limit took it down from 7.8 minutes
-(doc/design_notes.md, section on simulation time). Both configurations' `signoff run` together
-took 74 minutes and 406 CPU minutes in the working tree of commit 34fec51, with other runs on the
-machine, which is over the 300 CPU minutes that CI should stay under.
+The whole of `.ci/run` in a clean clone of commit 9148af7 took 71 minutes and 410 CPU minutes
+(`time`'s real and user time) on the eight logical cores of this machine, with two other
+single-threaded runs on it. That is over the 300 CPU minutes and 45 minutes that CI should keep
+to. A conversion with the controller in d_cosim takes about 6.7 CPU minutes at tt (user time of
+one run with the machine loaded), over the budget of 4. The KLU solver and a 25 ns step limit
+took it down from 7.8 minutes (doc/design_notes.md, section on simulation time).
+
+The split by bench is estimated from the user time of single runs of the same decks at tt, and
+adds up to the measured total.
+
+| Bench | Runs in CI | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| ramp | 16 | 6.7 | 107 |
+| trim | 6 | 13 (two conversions) | 80 |
+| offset | 8 | 6.7 | 54 |
+| convert | 7 | 6.7 | 47 |
+| ratiometric | 3 | 13 (two conversions) | 40 |
+| ripple | 3 | 13 (two conversions) | 40 |
+| vdacgen, with its fault | 12 | 2.3 | 27 |
+| stability, with its fault | 12 | 1 | 12 |
+| powerdown, energy, pulse | 5 | | about 5 (energy stops at 5.7 us) |
 
 ## Pins
 

@@ -183,6 +183,27 @@ cut a conversion to 6.7 CPU minutes with the same code, window, settling and rat
 A relative tolerance of 1e-3 cut it to 5.0 minutes but put a -543 mV spike on Z, so it was not
 taken.
 
+## Runs that stop
+
+**The gate-level energy run stops at 5.7 us** with "timestep too small" at the decap, after
+warnings of a singular matrix at a synthesised net. At ngspice's default trtol of 7, which holds
+for this deck because it has no XSPICE device, gear stepped across the flip-flops' clock edges
+into a Newton iterate of NaN, and every retry started from it. A separate test with trtol 1 (the
+value ngspice itself takes for decks with XSPICE devices) ran 100 kit flip-flops for 20 us, but a
+whole energy run with it had not finished when these notes were written, so the bench is not
+changed yet and the energy row stays pending.
+
+**Offset sample 3 stopped at 48.9 us** in the bit cycles in CI's run of commit 5619226. In the
+full run of commit 34fec51 all eight samples ran to the end (0 to 14 LSB). The shorted inputs
+leave the comparator's final latch near balance, where gear takes nanosecond steps, so a NaN
+iterate there is still possible at trtol 3; an explicit trtol of 1 in the offset deck is the
+candidate fix, not yet run on all samples.
+
+**Ripple at ss_cold stops on "time reversal in Icarus Shim VPI"** at 67.5 us, in the second
+conversion, in the full run of commit 34fec51 as in CI's run of 5619226. ngspice asked the d_cosim
+shim to go back in time after a rejected step. The cause is being traced in ngspice's d_cosim
+sources; the row stays pending.
+
 ## Open after the repairs
 
 **The ratiometric shift is 7 to 8 LSB.** The ratiometric bench converts +1.9 % with the battery at
