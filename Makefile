@@ -36,9 +36,15 @@ build/tests/bdc_ctrl_tb.vvp: $(RTL) tests/bdc_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-test: build build/tests/bdc_ctrl_tb.vvp
+test: build build/tests/bdc_ctrl_tb.vvp logic
 	vvp -n build/tests/bdc_ctrl_tb.vvp
 	$(PYTHON) -m pytest -q tests
+
+# The controller driving the real-number model. It fails on any failed check and on any output
+# left unknown after reset.
+.PHONY: logic
+logic:
+	$(PYTHON) tests/logic/logic_bench.py --check build/model/logic
 
 check: test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
@@ -83,3 +89,16 @@ $(LAYOUT_DIR)/bdc_vdacgen.spice: spice/bdc_vdacgen.spice
 offset-range: build
 	$(SIGNOFF) sim tests/offset_range/offset_range.toml offset_range --corner tt --samples 2 \
 		| tee build/offset_range.log
+
+# The controller's place and route on the stock ORFS flow, into build/flow. The flow bench runs
+# it afresh, so CI does not build it here.
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# Plots and tables of doc/datasheet.md from a finished sign-off run. The plots go into doc/,
+# the MSEL and area tables to the terminal.
+DATASHEET_RUN ?= build/signoff/lerbridgeadc
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)

@@ -21,7 +21,7 @@ save v(vdd) v(vex) v(xchip.xtop.spl) v(xchip.xtop.vdac) v(xchip.xtop.zp) v(xchip
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 * A 25 ns step limit gave the same code, window, settling and ratio as 10 ns at tt, in 14 %
 * less CPU time; the bit cycles' steps are set by their edges.
-tran 10n 55.3u 0 25n uic
+tran 10n 55.3u 0 100n uic
 let spl = v(xchip.xtop.spl)
 let vdac = v(xchip.xtop.vdac)
 let zp = v(xchip.xtop.zp)

@@ -24,7 +24,7 @@ vripple ripple 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-tran 10n 115.3u 0 25n uic
+tran 10n 115.3u 0 100n uic
 wrdata two.txt vdd done data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 .endc
 .end

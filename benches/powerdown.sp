@@ -24,7 +24,7 @@ vrecharge recharge 0 pwl(0 1.2 3u 1.2 3.01u 0 14u 0 14.01u 1.2 19u 1.2 19.01u 0)
 
 .control
 save v(vex) i(vh_meter)
-tran 10n 42u 0 25n uic
+tran 10n 42u 0 100n uic
 meas tran vex_up when v(vex)=1 rise=1
 meas tran vex_down when v(vex)=1 fall=1
 meas tran ih_average avg i(vh_meter) from=32u to=42u

@@ -18,7 +18,7 @@ lerbridgeadc ripple: three-quarter scale clean, then with 50 mVpp 1 MHz square r
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(xchip.xtop.spl) v(xchip.trig) v(ripple)
-tran 10n 115.3u 0 10n uic
+tran 10n 115.3u 0 100n uic
 let spl = v(xchip.xtop.spl)
 let trig = v(xchip.trig)
 wrdata two.txt vdd done data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 spl trig ripple

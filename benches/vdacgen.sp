@@ -288,7 +288,7 @@ xdacn xn vdac vh 0 purge_h purge_hb vdac
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vex) v(vdac) v(spl) v(xdut.exs) v(xdut.div) v(vh)
-tran 10n 118u 0 25n uic
+tran 10n 118u 0 100n uic
 let exs = v(xdut.exs)
 let div = v(xdut.div)
 wrdata vdacgen.txt vdd vex vdac spl exs div vh

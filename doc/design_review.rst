@@ -6,7 +6,7 @@ and who had only the specification and the plan. They worked concrete cases thro
 and reported the faults below, each with its failing case. The plan was then changed. A second
 reading of the plan and the specification, also by hand, added the cases S1 to S3. The last
 column names the bench, row or test that covers each finding in this project. The first whole
-circuit was then read the same way, decision by decision from its waveforms, which gave L1 to L7.
+circuit was then read the same way, decision by decision from its waveforms, which gave L1 to L8.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ circuit was then read the same way, decision by decision from its waveforms, whi
      - A gate-level controller in every convert run would take CI past 45 minutes.
      - medium
      - Energy has its own bench, the only one with the gate-level controller; level-shifter
-       lines go straight into the shifters' own inverters; TMAX is 10 ns.
+       lines go straight into the shifters' own inverters; TMAX is 100 ns.
      - CPU times in the README.
    * - R8
      - Offset and noise were budgeted at V_EX = 3.3 V, where the real sample is 3.08 V (tt) and
@@ -166,3 +166,12 @@ circuit was then read the same way, decision by decision from its waveforms, whi
        falls, and still opens after the kick at Connect.
      - Row ``comparator_window``.
 
+   * - L8
+     - tt, +1.9 % at MSEL 31, VH 3.0 V then 3.6 V: the codes parted by 8 LSB, and by the same
+       with VH at 3.3 V for both. Each evaluation lifted both Z islands (about 150 fF behind the
+       Y-X switch) by 58 mV, and their 2 % mismatch made a +1.1 mV differential step inside the
+       integration window, a dynamic offset that followed the code.
+     - high
+     - A 1 pF capacitor from each Z to ground takes the kick to a few millivolts. The code's
+       balance point does not move, because Z_P - Z_N is zero there.
+     - Rows ``ratiometric``, ``convert_code_error`` and ``comparator_window``.

@@ -39,6 +39,13 @@ xdummyn yn spl_hb yn vss sg13_hv_nmos w=18u l=0.6u ng=2 as=6.12p ad=3.42p ps=37.
 xholdp zp yp cap_cmim w=51.6u l=51.6u
 xholdn zn yn cap_cmim w=51.6u l=51.6u
 
+* Z load
+* At nanosecond scale Z sees only C_S in series with the small Y node, because X sits behind
+* the Y-X switch. The comparator's evaluation kicked that island by about 58 mV, and a 2 % mismatch
+* between the sides turned it into a 1 mV differential step inside the integration window.
+xzloadp zp vss cap_cmim w=25.8u l=25.8u
+xzloadn zn vss cap_cmim w=25.8u l=25.8u
+
 * Z clamp during the pulse
 * Grounds Z firmly while C_S charges. It takes splex_h, which ends after spl_h,
 * so Z is still held when the samplers open.

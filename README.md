@@ -13,7 +13,7 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 
 ```
    VH (decap) ──┬───────────────┬──────────────────────────────────────┐
-                │ excitation    │ C_EXS sampler + rppd                  │ level shifters (82)
+                │ excitation    │ C_EXS sampler + rppd                  │ level shifters (81)
                 ▼ switch        ▼                                       │
    bridge ◄── VEX        bdc_vdacgen: 10 x 400 fF ─► +1 unit ─► OTA ─► V_DAC rail ─┐
      │                                                                              │

@@ -157,7 +157,7 @@ zrst OR its delayed copy, so it closes on zrst itself and opens only after the k
 A first version with a second reset switch on zrst alone opened that switch before the kick and
 took Z 2.7 mV under ground at Connect.
 
-**The comparator window still reads a few microvolts under ground at Connect.** Three attempts
+**The comparator window read a few microvolts under ground at Connect.** Three attempts
 were made, each on the convert bench at tt, MSEL 31 (schematic except for the extracted V_DAC
 generator in the third):
 
@@ -170,9 +170,23 @@ generator in the third):
    NMOS. The Done edge stays clean and Z dips 2.0 uV for about 50 ps at the moment the zrst
    buffer switches, while the reset is still closed. Held at ground, Z already rests at -0.09 uV.
 
-What is left is supply and gate coupling onto a node that a closed switch holds at ground, far
-from the few hundred millivolts at which a junction on Z would conduct. A hold level a few
-millivolts above ground would clear the row, and is the next step. The row stays pending.
+What was left is supply and gate coupling onto a node that a closed switch holds at ground. The
+1 pF load on each Z that cured the comparator's kickback (below) also takes this coupling down
+seven times, and the window at tt, MSEL 31 now reads +0.1 uV at its lowest, with the reset still
+closed at Connect.
+
+## Controller layout
+
+**The clock root drove 16 buffers** against the Liberty fanout limit of 8, after clock tree
+synthesis with buffers every 100 um. The tree had no level between the root and its sixteen
+leaf buffers on a core 150 um wide. At 50 um it gets levels in between, and every driver
+stays at 8 or fewer.
+
+**One Metal3 spacing error held the router for 17 iterations** (10.5 CPU minutes for the whole
+flow). The platform's core margin of 17.5 um leaves the outer TopMetal ring about 1 um from the
+die edge, and the ring's via stacks down to Metal1 came too close to clk's pin on the east edge.
+A margin of 20 um clears the pins, and the router now ends clean after its sixth iteration
+(8.7 CPU minutes for the flow and both final timing runs).
 
 ## Simulation time
 
@@ -182,6 +196,16 @@ eight logical cores), against a budget of 4. The KLU solver cut the vdacgen benc
 cut a conversion to 6.7 CPU minutes with the same code, window, settling and ratio (tt, MSEL 31).
 A relative tolerance of 1e-3 cut it to 5.0 minutes but put a -543 mV spike on Z, so it was not
 taken.
+
+With ngspice's accounting on (tt, MSEL 31, 25 ns limit), device loading took 374 of 439 seconds:
+33,000 Newton iterations of about 940 PSP transistors, 8,975 accepted and 2,102 rejected time
+points. In the 33 us of Prepare the 25 ns limit alone set 36 points a cycle, and the clock edges
+another 48. A 100 ns limit gives the same figures (code, window, settling, ratio, pulse width) and
+took a conversion to about 5.4 CPU minutes, still above the budget of 4. Three other changes were
+tried on the same deck and not taken: trtol 7 for the XSPICE decks (4.9 minutes, but 15 ns steps
+across the one-shot's threshold ended the pulse 13 ns early in the whole circuit), a reltol of
+3e-4 and the trapezoidal method (the pulse 7 to 9 ns short), and a clock with smooth tanh edges
+instead of a pulse source (more time points, and a 16 ns shorter pulse).
 
 ## Runs that stop
 
@@ -204,17 +228,41 @@ conversion, in the full run of commit 34fec51 as in CI's run of 5619226. ngspice
 shim to go back in time after a rejected step. The cause is being traced in ngspice's d_cosim
 sources; the row stays pending.
 
-## Open after the repairs
+## Comparator kickback on Z
 
-**The ratiometric shift is 7 to 8 LSB.** The ratiometric bench converts +1.9 % with the battery at
-3.0 V and then 3.6 V, and reads 972 and 980 at tt (nominal 984). Probing both conversions of one
-run (tt, schematic with the extracted V_DAC generator) showed the sampled differential input at
-1.9049 % and 1.9064 % of VEX and V_DAC at 0.9075 of EXS in both, so the analog samples are
-ratiometric. The codes part in the last three decisions: there the comparator decides for the DAC
-side with residues of -0.53, -0.73 and -0.84 mV on Z, while its evaluation kicks Z_P - Z_N by
-+0.7 to +1.3 mV. A 0.1 mV change of the residue at the 8-LSB decision therefore moves the code by
-8 instead of 1, and every conversion ends about 7 LSB below its input near full scale. With both
-conversions at 3.3 V the run still read 972 and 980 at a 25 ns step limit, and took the same
-decisions twice at 10 ns, so the two codes part wherever a residue sits near a decision. The
-bench itself gave 8 LSB at 10 ns as at 25 ns. This is a first attempt at the cause; the comparator's kickback
-onto the floating Z nodes is the next thing to change.
+**The ratiometric shift was 7 to 8 LSB.** The ratiometric bench converts +1.9 % with the battery at
+3.0 V and then 3.6 V, and read 972 and 980 at tt (nominal 984). Probing both conversions of one run
+(tt, schematic with the extracted V_DAC generator) showed the sampled differential input at
+1.9049 % and 1.9064 % of VEX and V_DAC at 0.9075 of EXS in both, so the analog samples were
+ratiometric. With both conversions at 3.3 V the run still read 972 and 980, and a 10 ns step
+limit gave the same decisions, so the codes parted wherever a residue sat near a decision. In the
+last three decisions the comparator decided for the DAC side with residues of -0.53, -0.73 and
+-0.84 mV on Z.
+
+Reading Z through one decision of the convert bench (tt, MSEL 31) showed why. At nanosecond scale Z
+sees only C_S in series with the small Y node, because X sits behind the Y-X switch, so Z is an
+island of about 150 fF. When the comparator clock rises, the input pair's tail step and the
+integrating nodes couple through the pair's 48 um gates and lift both Z nodes by 58 mV within
+4 ns. The two islands differ by about 2 %, so Z_P - Z_N stepped +1.1 mV inside the integration
+window on every decision, whichever way it went. The comparator therefore had a dynamic offset of
+-0.3 to -0.8 mV that followed the code and the Y voltages, and no redundancy was left to absorb it
+in the last decisions.
+
+A 1 pF MIM capacitor from each Z to ground now sits beside the Z reset. It adds the same
+capacitance to both islands, so the common-mode kick falls to a few millivolts and its differential
+part with it. At balance Z_P - Z_N is zero, so the capacitors hold no differential charge and the
+code's balance point does not move. The attempts, each a ratiometric run at tt (two conversions):
+
+1. The first probe (no change): 8 LSB, at a 25 ns and at a 10 ns step limit.
+2. 1 pF and 2 pF from each Z to ground: 1 LSB in both (980/981 and 982/983). The convert bench
+   read a code error of 2 and 1 LSB instead of 4. At ss_cold and ff_hot 1 pF gives 3 and 2 LSB.
+3. 1 pF across Z_P and Z_N, in two halves with opposite plates: 4 LSB. This keeps the common mode
+   as it was and only shunts the differential step, which was not enough. 0.5 pF to ground gave
+   3 LSB of code error, against 2 at 1 pF, and still let the Z window dip to -0.1 uV.
+
+The cost is at Connect: Y's move now pulls charge through C_S into the grounded capacitors, and so
+through the DAC plates out of the rail. V_DAC dips 7 mV and is still 3.8 mV low at the first
+decision at tt, against 1.2 mV before, and recovers over about 3 us. The settling row, which looks
+for V_DAC's last exit from V_DAC/2048 of its value at the first decision, reads 35 us at every
+corner (limit 50) instead of 14 us, and the ratio error 0.08 % to 0.16 % (limit 0.5 %). The
+repeated 64-LSB weight absorbs the early error.
