@@ -53,6 +53,11 @@ check: test
 convert: build
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
+# The real-number model's SNR at tt, with its parameters from that corner's block simulations.
+.PHONY: model
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
 clean:
 	rm -rf build
 

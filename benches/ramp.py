@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""One point of the 16-point input ramp at MSEL 31: the convert deck at that imbalance."""
+"""One point of the 16-point input ramp at MSEL 31: the convert deck at that imbalance, and the
+real-number model at the same point with its capacitors and V_DAC from this run's netlist."""
 
 import os
 import re
@@ -10,6 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
+from model import blocks, conversions, parameters  # noqa: E402
+from model.netlist import NetlistError  # noqa: E402
 
 POINTS = 16
 LOWEST, HIGHEST = -0.020, 0.020
@@ -64,13 +67,28 @@ def localise(text, folder):
     return re.sub(r'sim_args=\["([^"]+)"\]', copy, text)
 
 
+def model_code(folder, header, netlist, imbalance):
+    """The model's code with every noise source at zero."""
+    path, _, found = parameters.simulate(folder, header, netlist, float(os.environ["SIGNOFF_VH"]),
+                                         float(os.environ["SIGNOFF_VDD"]), noise=False)
+    return conversions.convert(folder, "ramp_model", [imbalance], path, found["vex"])[0]
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     step = step_of(os.environ["SIGNOFF_RAMP_STEP"])
     imbalance = imbalance_of(step)
+
+    try:
+        model = model_code(folder, header, netlist, imbalance)
+    except (blocks.SimulationError, conversions.ModelError, NetlistError) as error:
+        print(f"ramp: model: {error}", file=sys.stderr)
+        return 1
+
     path = folder / "ramp.sp"
-    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], imbalance)
+    text = deck(root, header, netlist, imbalance)
     path.write_text(localise(text, folder))
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / "ramp.log").write_text(run.stdout + run.stderr)
@@ -86,6 +104,8 @@ def main():
     print(f"code = {found['code']}")
     print(f"nominal_code = {figures.nominal_code(imbalance):.6g}")
     print(f"code_error_lsb = {found['code_error_lsb']:.6g}")
+    print(f"model_code = {model}")
+    print(f"model_error_lsb = {abs(model - found['code'])}")
     return 0
 
 

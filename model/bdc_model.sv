@@ -54,8 +54,8 @@ module bdc_model #(
 
     // sampler and comparator input (F)
     real c_sample = 4.0021e-12;         // C_S, 51.6 um square
-    real c_y      = 35e-15;
-    real c_z      = 105e-15;            // about 140 fF at Z with C_S and c_y in series
+    real c_y      = 107e-15;            // plate load and switch junctions, AC run at tt
+    real c_z      = 1.086e-12;          // the 1 pF kickback load and the comparator's gates
 
     // V_DAC generator
     real c_exs         = 4.00162e-12;   // ten 16.28 um squares
@@ -76,6 +76,7 @@ module bdc_model #(
     // The defaults are kT/C at 300 K of C_S, C_EXS and C_X at MSEL 31, the comparator's
     // budget, and a rail noise that reads 5 uV at the input at full scale.
     real comparator_offset = 0.0;       // added to Z_P - Z_N (V)
+    real x_coupling        = 0.0;       // share of X_P - X_N added to Z_P - Z_N
     real sample_noise      = 32.2e-6;   // on each Y
     real exs_noise         = 32.2e-6;
     real purge_noise       = 17.3e-6;   // on each X
@@ -136,6 +137,7 @@ module bdc_model #(
         else if (name == "z_release_kick")    z_release_kick = value;
         else if (name == "vdd")               vdd = value;
         else if (name == "comparator_offset") comparator_offset = value;
+        else if (name == "x_coupling")        x_coupling = value;
         else if (name == "sample_noise")      sample_noise = value;
         else if (name == "exs_noise")         exs_noise = value;
         else if (name == "purge_noise")       purge_noise = value;
@@ -212,6 +214,7 @@ module bdc_model #(
     endtask
 
     int noise_seed;
+    bit trace;
 
     initial begin
         string format;
@@ -228,6 +231,8 @@ module bdc_model #(
             $display("model: %0d parameters from %s", parameters_read, parameter_file);
         end
         noise_seed = seed;
+        // +trace prints the nodes at every decision, for comparison with a transistor run
+        trace = $test$plusargs("trace");
     end
 
     function automatic real gaussian(input real rms);
@@ -426,7 +431,7 @@ module bdc_model #(
     initial cmp = 1'b0;
 
     always @(posedge cmp_clk) begin
-        real rail, vx[2], vz[2], below_x, below_z[2], difference, step;
+        real rail, vx[2], vz[2], below_x[2], below_z[2], difference, step;
         bit  decision;
 
         if (!conn) sequence_error("comparator clocked with Y open");
@@ -436,14 +441,18 @@ module bdc_model #(
             if (vz[side] < 0.0 || vz[side] > vdd) window_misses++;
         end
         for (int side = P; side <= N; side++) y_last[side] = vx[side];
-        difference = vz[P] - vz[N] + comparator_offset;
+        difference = vz[P] - vz[N] + comparator_offset + x_coupling * (vx[P] - vx[N]);
         decision = difference + gaussian(comparator_noise) > 0.0;
         decisions++;
+        if (trace)
+            $display("model: decision %0d at %0t ns, rail %.6f V, X %.6f %.6f V, Z %.6f %.6f V, Z_P - Z_N %.4f mV",
+                     decisions, $time, rail, vx[P], vx[N], vz[P], vz[N], difference * 1e3);
 
         if (bits[0]) begin
             for (int side = P; side <= N; side++)
-                settle_nodes(side, bits & 11'b111_1111_1110, rail, below_x, below_z[side]);
-            step = difference - (below_z[P] - below_z[N] + comparator_offset);
+                settle_nodes(side, bits & 11'b111_1111_1110, rail, below_x[side], below_z[side]);
+            step = difference - (below_z[P] - below_z[N] + comparator_offset
+                                 + x_coupling * (below_x[P] - below_x[N]));
             over_range = difference > step || difference <= -step;
         end
 

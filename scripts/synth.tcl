@@ -9,6 +9,13 @@ yosys opt_clean -purge
 yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys setundef -zero
 
+# clock and reset buffers
+# Every net into CLK or RESET_B gets one buf_16, as clock-tree synthesis would give it.
+# Unbuffered, the clock pin fed 99 flip-flops and the reset synchroniser's _1 output fed 80
+# resets, and the slow edges there stopped the transistor-level energy run.
+yosys setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/w:CLK =sg13g2_dfrbpq_1/w:RESET_B
+yosys clkbufmap -buf sg13g2_buf_16 X:A
+
 yosys check -assert
 yosys stat -liberty $::env(LIBERTY)
 yosys write_verilog -noattr build/synth/bdc_ctrl.v

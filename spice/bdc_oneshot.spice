@@ -43,6 +43,10 @@ xreset ramp trig_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145
 xdetn running ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xdetp running ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsnap ramp running vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* wire to five gates
+* Left out, the snap loop switched inside one 7 ns solver step and two conversions stopped on
+* 'timestep too small' there.
+cwirerunning running vss 2f
 
 * spl
 xsplan1 spl_mid trig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

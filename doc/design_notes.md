@@ -209,13 +209,17 @@ instead of a pulse source (more time points, and a 16 ns shorter pulse).
 
 ## Runs that stop
 
-**The gate-level energy run stops at 5.7 us** with "timestep too small" at the decap, after
+**The gate-level energy run stopped at 5.7 us** with "timestep too small" at the decap, after
 warnings of a singular matrix at a synthesised net. At ngspice's default trtol of 7, which holds
 for this deck because it has no XSPICE device, gear stepped across the flip-flops' clock edges
-into a Newton iterate of NaN, and every retry started from it. A separate test with trtol 1 (the
-value ngspice itself takes for decks with XSPICE devices) ran 100 kit flip-flops for 20 us, but a
-whole energy run with it had not finished when these notes were written, so the bench is not
-changed yet and the energy row stays pending.
+into a Newton iterate of NaN, and every retry started from it. Three things fixed it together.
+The synthesis script now puts a buf_16 on every net into CLK or RESET_B, as clock tree synthesis
+would, because the clock pin fed 99 flip-flops and one _1 output fed 80 resets, and their slow
+edges stalled the solver. Three breakpoint sources mark the moment the clock buffer switches in
+every cycle (and the RST_N and PD edges), so no step straddles it. And the deck takes the trtol of
+3 and the 100 ns step limit of the d_cosim decks. The run then went to the end and read 1.05 nJ
+with code 766, the same code as the d_cosim conversion (clean-clone run of `.ci/run` on commit
+5a246ca with these changes). It took about 78 CPU minutes, so it sets the wall time of CI.
 
 **Offset sample 3 stopped at 48.9 us** in the bit cycles in CI's run of commit 5619226. In the
 full run of commit 34fec51 all eight samples ran to the end (0 to 14 LSB). The shorted inputs
@@ -223,10 +227,39 @@ leave the comparator's final latch near balance, where gear takes nanosecond ste
 iterate there is still possible at trtol 3; an explicit trtol of 1 in the offset deck is the
 candidate fix, not yet run on all samples.
 
-**Ripple at ss_cold stops on "time reversal in Icarus Shim VPI"** at 67.5 us, in the second
-conversion, in the full run of commit 34fec51 as in CI's run of 5619226. ngspice asked the d_cosim
-shim to go back in time after a rejected step. The cause is being traced in ngspice's d_cosim
-sources; the row stays pending.
+**Four conversions stopped on "timestep too small"** in a clean-clone run of `.ci/run` on commit
+5a246ca: convert at tt and MSEL 12 at 9.477 us and offset sample 8 at 9.495 us, both where the
+one-shot's ramp reaches the threshold inverter and the snap PMOS closes the loop, and ramp points
+4 and 8 at 47.08 us and 53.45 us, inside bit decisions. Every one ended at a 1.25e-19 s step.
+ngspice's OSDI load routine evaluates a compiled device at the last Newton iterate, and after a
+rejected step the retry starts from the iterate that failed. The kit's PSP model has no limiting,
+so once a step across a regeneration sends the iterate away, every shorter step fails as well.
+itl4 = 100 and gmin = 1e-11 stopped at the same instant. A 50 ns or 25 ns step limit ran past it,
+and so did a 2 fF wire load on the one-shot's running node, which had none. With that capacitor
+all four runs went to the end at the 100 ns limit, with the pulse 0.4 ns longer at tt (169.3 ns).
+For the decision stops the capacitor only changes the sequence of steps, so any conversion can
+still stop this way. A stopped run fails its rows, and signoff/pending then names it with a reason
+that starts with 'tool:'.
+
+**Ripple at ss_cold stopped on "time reversal in Icarus Shim VPI"** in CI's runs of commits
+5619226 and 9148af7. The run itself went to the end: ngspice's d_cosim shim prints this error when
+the analog side rejects a step after the digital side has already moved on, here by 0.14 ns at
+67.5 us and again at 107.5 us, and the sign-off reads any ngspice error as a failed run. The
+reversal depends on the exact time steps. With the 100 ns step limit and the Z load capacitors no
+run of the ripple bench printed it, at any corner, but nothing in the deck rules it out.
+
+**Ripple at ss_cold reads 3 LSB** (limit 2) once it runs to the end (ripple bench, schematic with
+the extracted V_DAC generator, runs in the working tree after the Z load capacitors). The clean
+conversion reads 765 and the rippled one 768, with a VH edge 8.7 ns before the samplers open.
+With the ripple on VH alone the rippled code is again 768 (edge 6.8 ns before), and on VDD alone
+766, so VH carries it. Two attempts are recorded so far:
+
+1. CI's runs of 5619226 and 9148af7: no figure, the run was read as failed (above).
+2. The Z load capacitors of the kickback repair: 3 LSB at ss_cold, 1 LSB at ff_hot.
+
+A 50 mV VH step 7 ns before the samplers open would need the input and C_EXS paths to differ by
+about a factor of two in time constant to give 0.4 % of code, and the block runs put them within
+1.16 at ss_cold. The cause is not found yet, and the row stays pending.
 
 ## Comparator kickback on Z
 
@@ -266,3 +299,30 @@ decision at tt, against 1.2 mV before, and recovers over about 3 us. The settlin
 for V_DAC's last exit from V_DAC/2048 of its value at the first decision, reads 35 us at every
 corner (limit 50) instead of 14 us, and the ratio error 0.08 % to 0.16 % (limit 0.5 %). The
 repeated 64-LSB weight absorbs the early error.
+
+## Model against the transistors
+
+**The model read 3 LSB above the transistors at +2 % and 3 LSB below at -2 %** (ramp bench, tt,
+MSEL 31, schematic with the extracted V_DAC generator, working tree). The transistors gave 1005 and
+18, the model 1008 and 15, so the model's gain was 0.6 % high. The capacitor reading and the
+generator were not the cause. V_DAC over VEX is 0.9096 in the generator run and 0.9080 to 0.9104
+across the transistors' eleven decisions, and the samplers alone keep 0.9998 of the differential
+input. The transistors part from the model in the last decisions: at +2 % they decided for P with
+residues of -0.17 and -0.23 mV on Z and for N at -0.41 mV, so their threshold sat near -0.3 mV.
+
+The comparator's evaluation kicks both Z islands (see the kickback section above), and how much of
+the kick each island keeps depends on its X. At balance X_P - X_N equals the sampled input, so a
+threshold that follows X_P - X_N reads as a gain error. A block run with the sampler and the
+comparator, X held apart by ideal sources and Z started from a set difference, shows it directly
+at tt: the threshold is -0.32 mV with X 32 mV apart and -0.64 mV with 64 mV, and it falls to
+-0.51 mV when X sits at 1.86 V instead of 1.98 V.
+
+The model now has a parameter x_coupling, the share of X_P - X_N that the comparator adds to
+Z_P - Z_N. The model and ramp benches find it with that block run, at the X and Z levels of the
+model's own last decision on a 2 % input. At tt it reads 0.0083, about 5 LSB at full scale, and
+the model gives 1002 and 21. It now misses by 3 LSB the other way, and the model_agreement row
+(2 LSB) stays open. The block run overstates the effect: there the evaluation lifts Z by 26 mV
+common mode and 0.57 mV differential over 30 ns, while in the convert bench the same decision lifts
+it by 15.6 mV and 0.23 mV within 16 ns. A clock through the kit's buffer with a 1 ns edge left the
+block run unchanged, and VH at 3.16 V raised its differential kick to 0.75 mV. The cause of the
+difference is not found yet.
