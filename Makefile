@@ -101,9 +101,11 @@ offset-range: build
 flow:
 	bash flow/run.sh build/flow
 
-# Plots and tables of doc/datasheet.md from a finished sign-off run. The plots go into doc/,
-# the MSEL and area tables to the terminal.
+# Plots and tables of doc/datasheet.md from a finished sign-off run. The plots go into doc/, the
+# results, MSEL, noise and area tables to the terminal. DATASHEET_LABEL names what made the run,
+# for example DATASHEET_LABEL="CI's run".
 DATASHEET_RUN ?= build/signoff/lerbridgeadc
+DATASHEET_LABEL ?= signoff run
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN)
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"

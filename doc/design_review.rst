@@ -71,12 +71,13 @@ circuit was then read the same way, decision by decision from its waveforms, whi
        2.78 V (ss_cold).
      - medium
      - Budgets restated at the real operating point; comparator sigma at most 1.0 mV.
-     - Row ``raw_offset`` (8 mismatch samples at tt) and the SNR row of the model (pending).
+     - Row ``raw_offset`` (8 mismatch samples at tt) and row ``snr`` (model bench, noise from
+       .noise estimates of the blocks at each corner).
    * - R9
      - A quarter-area comparator pair could not move the model's SNR.
      - high
      - The model-moving fault is the split array's bridge capacitor at twice its value.
-     - That fault, with the model (both pending).
+     - Planted fault ``bridge_capacitor``, which must fail row ``snr``.
    * - R10
      - Through the Miller capacitor, a 50 mVpp square on VH put about 1 LSB on V_DAC at
        three-quarter scale.
@@ -97,17 +98,17 @@ circuit was then read the same way, decision by decision from its waveforms, whi
      - The settle row compares V_DAC with its own value at the first decision, so a slow
        buffer that is still 20 mV high there passes.
      - medium
-     - Not yet fixed: a second run with the clock paused late in Prepare would give the static
-       value to compare against.
-     - Listed in signoff/pending.
+     - The own row on the V_DAC ratio compares V_DAC at the first decision with 10/11 of the
+       sampled excitation, so a buffer still 20 mV high there (0.7 %) fails it.
+     - Own row ``vdac_ratio`` (at most 0.5 %, every corner, MSEL 12 and 31) beside ``vdac_settle``.
    * - S2
      - B_OS is in LSB, whose size depends on MSEL and V_EX, so one calibration does not hold
        after MSEL or VH changes.
      - medium
      - The datasheet asks for one B_OS per MSEL setting and a new calibration when VH moves by
        more than 0.15 V.
-     - README (host sequence); a mismatched-sample check across MSEL is listed in
-       signoff/pending.
+     - README (host sequence); ``make offset-range`` checks mismatched samples across MSEL
+       outside CI (doc/offset_across_range.md), and its miss is listed in signoff/pending.
    * - S3
      - DONE stayed high just after PD fell, so a polling host took the previous result.
      - high

@@ -4,22 +4,29 @@
 import argparse
 import csv
 import hashlib
+import itertools
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from collections import Counter
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 import ramp  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "lerbridgeadc"
+CONFIGURATIONS = {"lerbridgeadc": ROOT / "signoff" / "lerbridgeadc.toml",
+                  "vdacgen": ROOT / "signoff" / "vdacgen.toml"}
 LIMITS = ROOT / "signoff" / "lerbridgeadc.limits.toml"
 CONTROLLER = ROOT / "rtl" / "bdc_ctrl.sv"
 DOC = ROOT / "doc"
@@ -28,19 +35,29 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # pulse deck figures and the trim codes they are measured at
 PULSE_CODES = {"width_min_ns": 0, "width_nominal_ns": 13, "width_max_ns": 15}
 
-# C_X in units of C_u is 44.3 for every selected unary cell plus 40 for the binary array and
-# wiring, as in the controller's lift table. 1024 LSB move each X by 32 C_u of V_DAC.
-CX_PER_CELL = 44.3
-CX_FIXED = 40.0
-FULL_SCALE_CU = 32.0
-DIVIDER = 10 / 11
+# binary units of bits 5 to 10 on X, as in the model
+UPPER_UNITS = [1, 2, 2, 4, 8, 16]
+LOWER_UNITS = [1, 2, 4, 8, 16]
+UNARY_CELLS = 31
+RANGE_CAPACITORS = ["c_unit", "c_unary", "c_unary_top", "c_select", "c_x_wire", "c_bridge",
+                    "c_lower_wire", "c_exs", "c_divider", "buffer_gain"]
 EXCITATION = 3.3
+
+NOISE_SOURCES = {"sample_noise": ("input sampler", "each Y"),
+                 "exs_noise": ("excitation sampler", "EXS"),
+                 "purge_noise": ("DAC purge", "each X at MSEL 31"),
+                 "vdac_noise": ("V_DAC buffer", "V_DAC"),
+                 "comparator_noise": ("comparator", "Z, over its integration window")}
+COMPARATOR_PARTS = {"preamp_noise_uv": "comparator preamplifier", "latch_noise_uv": "comparator latch"}
 
 DRAWN = "bdc_vdacgen"
 DEVICE_PARAMETERS = re.compile(r"(\w+)=(\S+)")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+CAUSE = re.compile(r"timestep too small|time reversal", re.I)
+STOPPED = re.compile(r"timestep too small|time reversal|aborted|\berror\b|failed|exited with",
+                     re.I)
 
 
 class RunError(Exception):
@@ -77,7 +94,7 @@ def recorded(run):
     return values
 
 
-def run_label(run, report):
+def run_label(run, report, words="signoff run"):
     """The commit that the run was made from, when every tracked input it hashed matches that
     commit, and otherwise the folder."""
     try:
@@ -86,25 +103,30 @@ def run_label(run, report):
         head = subprocess.run(["git", "-C", top, "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
     except (subprocess.CalledProcessError, FileNotFoundError):
-        return f"signoff run in {run}"
+        return f"{words} in {run}"
 
     sources = {path: digest for path, digest in report.get("inputs", {}).items()
                if not path.startswith("build/")}
     if not sources:
-        return f"signoff run in {run}"
+        return f"{words} in {run}"
     for path, digest in sources.items():
         shown = subprocess.run(["git", "-C", top, "show", f"HEAD:{path}"], capture_output=True)
         if shown.returncode != 0 or hashlib.sha256(shown.stdout).hexdigest() != digest:
-            return f"signoff run in {run}, sources changed from commit {head}"
-    return f"signoff run of commit {head}"
+            return f"{words} in {run}, sources changed from commit {head}"
+    return f"{words} of commit {head}"
 
 
-def source_of(folders):
-    """Schematic, or which cells the bench simulated from their extracted layout."""
+def extracted_cells(folders):
     extracted = set()
     for folder in folders:
         text = read_text(folder / "cells.spice")
         extracted |= set(re.findall(r"^\* (\w+), extracted", text, re.M))
+    return extracted
+
+
+def source_of(folders):
+    """Schematic, or which cells the bench simulated from their extracted layout."""
+    extracted = extracted_cells(folders)
     if not extracted:
         return "schematic"
     return f"schematic with {', '.join(sorted(extracted))} extracted"
@@ -123,9 +145,23 @@ def printed(text, name, path):
     return value
 
 
+# ramp
+
+def stop_in(folder):
+    """The line of a run's logs that says why it stopped, or None."""
+    logs = sorted(folder.glob("*.log"))
+    for pattern in (CAUSE, STOPPED):
+        for path in logs:
+            for line in path.read_text(errors="replace").splitlines():
+                if pattern.search(line):
+                    return line.strip()
+    return None
+
+
 def ramp_points(run):
-    """Each ramp point's imbalance, code and nominal code as ramp.py printed them, and the
-    model's error where the run has it."""
+    """Each ramp point's imbalance, transistor code, model code and nominal code as ramp.py
+    printed them, and the steps whose runs stopped. The model's code is None in a run from
+    before the model."""
     values = recorded(run)
     folders = {}
     for folder in (run / "spec" / "ramp").glob("*_ramp_step_*"):
@@ -136,14 +172,23 @@ def ramp_points(run):
     if missing:
         raise RunError(f"{run / 'spec' / 'ramp'}: no run of ramp step {missing[0]}")
 
-    points = []
+    points, stopped = [], []
     for step in range(ramp.POINTS):
         path = folders[step] / "command.log"
         text = read_text(path)
+        stop = stop_in(folders[step])
+        if stop and not re.search(r"^imbalance_pct\s*=", text, re.M):
+            stopped.append((step, ramp.imbalance_of(step), stop))
+            continue
         imbalance = printed(text, "imbalance_pct", path) / 100
         code = printed(text, "code", path)
         error = printed(text, "code_error_lsb", path)
-        model = printed(text, "model_error_lsb", path) if "model_error_lsb" in text else None
+        model = None
+        if re.search(r"^model_", text, re.M):
+            model = printed(text, "model_code", path)
+            if abs(abs(model - code) - printed(text, "model_error_lsb", path)) > 1e-3:
+                raise RunError(f"{path}: model code {model:g} and code {code:g} do not give "
+                               f"the model error printed")
 
         # the printed point must be the one the step stands for, and the one signoff recorded
         if abs(imbalance - ramp.imbalance_of(step)) > 1e-6:
@@ -154,20 +199,21 @@ def ramp_points(run):
             raise RunError(f"{path}: code {code:g} is {code - nominal:.4g} from nominal, "
                            f"but the error printed is {error:g}")
         key = ("ramp_code_error", f"tt ramp_step={step}")
-        if key not in values:
-            raise RunError(f"{run}: values.csv has no ramp_code_error at step {step}")
-        if abs(values[key] - error) > 1e-3:
+        if key in values and abs(values[key] - error) > 1e-3:
             raise RunError(f"{path}: error {error:g} against {values[key]:g} in values.csv")
         points.append({"imbalance": imbalance, "code": code, "nominal": nominal,
-                       "error": code - nominal, "model_error": model})
+                       "error": code - nominal, "model_code": model,
+                       "model_error": None if model is None else model - nominal})
 
-    with_model = [point["model_error"] is not None for point in points]
+    with_model = [point["model_code"] is not None for point in points]
     if any(with_model) and not all(with_model):
-        raise RunError(f"{run}: model_error_lsb at {sum(with_model)} of {ramp.POINTS} ramp points")
-    if len({point["code"] for point in points}) == 1:
-        raise RunError(f"{run}: every ramp point reads code {points[0]['code']:g}")
-    return points, source_of(folders.values())
+        raise RunError(f"{run}: model codes at {sum(with_model)} of {len(points)} ramp points")
+    if len({point["code"] for point in points}) < 2:
+        raise RunError(f"{run}: fewer than two ramp points with different codes")
+    return points, source_of(folders.values()), stopped
 
+
+# pulse
 
 def pulse_widths(run):
     """Pulse width at each trim code and corner, from the pulse deck's printed figures."""
@@ -197,90 +243,106 @@ def pulse_widths(run):
     return widths, source_of(folders)
 
 
-def limits(rows):
-    with open(LIMITS, "rb") as stream:
-        specs = {spec["name"]: spec for spec in tomllib.load(stream)["spec"]}
-    return {row: (specs[row].get("min"), specs[row].get("max")) for row in rows}
+# model bench
+
+def model_parameters(path):
+    """The model's parameter file as name to value, notes dropped."""
+    values = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            values[name] = float(value)
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: not a 'name value' line") from error
+        if not math.isfinite(values[name]):
+            raise RunError(f"{path}:{number}: {name} is {value}")
+    return values
 
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9})
-    return plt
+def model_codes(path, count):
+    words = read_text(path).split()
+    if len(words) != count:
+        raise RunError(f"{path}: {len(words)} codes, expected {count}")
+    if not all(word.isdigit() and int(word) < 1024 for word in words):
+        raise RunError(f"{path}: a code that is no DATA value")
+    return np.array([int(word) for word in words], dtype=float)
 
 
-def plot_ramp(points, source, label, path):
-    plt = pyplot()
-    bound = limits(["ramp_code_error", "model_agreement"])
-    imbalance = [point["imbalance"] * 100 for point in points]
-
-    figure, (transfer, error) = plt.subplots(1, 2, figsize=(6, 4), dpi=100)
-    transfer.plot(imbalance, [point["nominal"] for point in points], color="0.6", lw=1,
-                  label="nominal")
-    transfer.plot(imbalance, [point["code"] for point in points], "o", ms=3, label="transistors")
-    transfer.set_xlabel("imbalance (% of excitation)")
-    transfer.set_ylabel("DATA")
-    transfer.set_title("Transfer, MSEL 31, tt")
-    transfer.legend(loc="upper left", fontsize=7)
-    transfer.grid(alpha=0.3)
-
-    error.plot(imbalance, [point["error"] for point in points], "o-", ms=3, lw=1,
-               label="code - nominal")
-    limit = bound["ramp_code_error"][1]
-    for sign in (1, -1):
-        error.axhline(sign * limit, color="tab:red", ls="--", lw=0.8)
-    if points[0]["model_error"] is not None:
-        error.plot(imbalance, [point["model_error"] for point in points], "s-", ms=3, lw=1,
-                   label="|model - transistors|")
-        error.axhline(bound["model_agreement"][1], color="tab:purple", ls=":", lw=0.8)
-    error.set_xlabel("imbalance (% of excitation)")
-    error.set_ylabel("LSB")
-    error.set_title(f"Code error (limit {limit:g} LSB)")
-    error.legend(loc="upper center", fontsize=7)
-    error.grid(alpha=0.3)
-
-    figure.text(0.01, 0.01, f"{label}, {source}", fontsize=6, color="0.3")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+def spectrum(codes, cycles):
+    """Power of each bin up to half the conversion rate in dB below a full-scale sine, and the
+    SNR as the model bench defines it: the sine's bin over every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    if not 0 < cycles < count / 2 or math.gcd(count, cycles) != 1:
+        raise RunError(f"{cycles} cycles in {count} conversions is not a coherent sine")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    # one-sided, so every bin but DC and the last carries both halves
+    power[1:(count + 1) // 2] *= 2
+    full_scale = (512 * count / 2) ** 2 * 2
+    noise = power[1:].sum() - power[cycles]
+    if noise <= 0:
+        raise RunError("no noise at all in the codes")
+    decibels = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+    return decibels, 10 * math.log10(power[cycles] / noise)
 
 
-def plot_pulse(widths, source, label, path):
-    plt = pyplot()
-    bound = limits(["pulse_shortest", "pulse_longest", "pulse_nominal"])
+def model_run(run, corner):
+    """The model bench's parameters, printed figures and sine codes at one corner. The SNR at
+    OSR 1 and 4 is measured again from the codes and must match what the bench printed."""
+    folder = run / "spec" / "model" / corner
+    path = folder / "command.log"
+    text = read_text(path)
+    found = {}
+    for name in ("snr_db", "snr_osr4_db", "preamp_noise_uv", "latch_noise_uv", "vex_v",
+                 "vdac_v", "x_coupling"):
+        match = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if len(match) != 1:
+            raise RunError(f"{path}: {len(match)} lines of {name}")
+        try:
+            found[name] = float(match[0])
+        except ValueError as error:
+            raise RunError(f"{path}: {name} is {match[0]}") from error
+    parameters = model_parameters(folder / "model.params")
+    missing = [name for name in RANGE_CAPACITORS + list(NOISE_SOURCES) if name not in parameters]
+    if missing:
+        raise RunError(f"{folder / 'model.params'}: no {missing[0]}")
+    # the range below assumes both sides alike, as the bench writes them
+    sided = [name for name in parameters if "." in name]
+    if sided:
+        raise RunError(f"{folder / 'model.params'}: {sided[0]} sets one side or one element")
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner, marker in zip(CORNERS, "os^"):
-        codes = sorted(widths[corner])
-        # join the points only where no code between them is missing
-        style = "-" if codes == list(range(codes[0], codes[-1] + 1)) else ""
-        axes.plot(codes, [widths[corner][code] for code in codes], marker + style, ms=5, lw=1,
-                  label=corner)
+    codes = model_codes(folder / "sine_codes.txt", model_bench.CONVERSIONS)
+    decibels, snr = spectrum(codes, model_bench.CYCLES)
+    _, snr_osr4 = spectrum(codes.reshape(-1, model_bench.OVERSAMPLING).sum(axis=1),
+                           model_bench.CYCLES)
+    for name, value in (("snr_db", snr), ("snr_osr4_db", snr_osr4)):
+        if abs(value - found[name]) > 0.01:
+            raise RunError(f"{path}: {name} {found[name]:g}, but the codes give {value:.4g}")
+    return {"folder": folder, "printed": found, "parameters": parameters, "codes": codes,
+            "spectrum": decibels}
 
-    shortest, longest = bound["pulse_shortest"][1], bound["pulse_longest"][0]
-    low, high = bound["pulse_nominal"]
-    axes.hlines([shortest, longest], [-0.4, 14.6], [0.4, 15.4], color="tab:red", lw=1.5)
-    axes.vlines(13, low, high, color="tab:red", lw=3, alpha=0.5)
-    axes.annotate(f"at most {shortest:g}", (0.5, shortest), fontsize=7, color="tab:red",
-                  va="center")
-    axes.annotate(f"at least {longest:g}", (14.5, longest), fontsize=7, color="tab:red",
-                  va="center", ha="right")
-    axes.annotate(f"{low:g} to {high:g} at tt", (12.5, (low + high) / 2), fontsize=7,
-                  color="tab:red", va="center", ha="right")
-    axes.set_xlabel("SPL_TRIM")
-    axes.set_ylabel("pulse width (ns)")
-    axes.set_xticks(range(16))
-    axes.set_title("Sampling pulse width against SPL_TRIM, with the limits")
-    axes.legend(loc="upper left", fontsize=7)
-    axes.grid(alpha=0.3)
 
-    figure.text(0.01, 0.01, f"{label}, {source}", fontsize=6, color="0.3")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+def range_capacitance(parameters, msel):
+    """C_X of one side at a range, with the lower node seen through the bridge capacitor."""
+    unit = parameters["c_unit"]
+    bridge = parameters["c_bridge"]
+    lower = parameters["c_lower_wire"] + bridge + sum(LOWER_UNITS) * unit
+    return (UNARY_CELLS * parameters["c_select"] + parameters["c_x_wire"] + bridge
+            - bridge ** 2 / lower + msel * (parameters["c_unary"] + parameters["c_unary_top"])
+            + sum(UPPER_UNITS) * unit)
 
+
+def full_scale(parameters, msel):
+    """Imbalance, as a fraction of the excitation, that moves DATA by 512."""
+    ratio = parameters["c_exs"] / (parameters["c_exs"] + parameters["c_divider"])
+    return (32 * parameters["buffer_gain"] * ratio * parameters["c_unit"]
+            / range_capacitance(parameters, msel))
+
+
+# MSEL table
 
 def lift_table(path=CONTROLLER):
     """Lifted cells for each MSEL, from the controller's case table."""
@@ -293,17 +355,40 @@ def lift_table(path=CONTROLLER):
     return table
 
 
-def msel_ranges(lifted):
-    """Input range and LSB at every MSEL, from C_X and the 10/11 reference."""
+def msel_ranges(lifted, parameters):
+    """Input range and LSB at every MSEL, from the model's capacitors."""
     rows = []
     for msel in range(12, 32):
-        cx = CX_PER_CELL * msel + CX_FIXED
-        span = DIVIDER * FULL_SCALE_CU / cx
-        rows.append({"msel": msel, "lifted": lifted[msel], "cx": cx,
+        span = full_scale(parameters, msel)
+        rows.append({"msel": msel, "lifted": lifted[msel],
+                     "cx": range_capacitance(parameters, msel) / parameters["c_unit"],
                      "range_pct": span * 100, "range_mv": span * EXCITATION * 1e3,
                      "lsb_uv": 2 * span / 1024 * EXCITATION * 1e6})
     return rows
 
+
+def range_checks(run, models):
+    """The convert bench's code at MSEL 12 and 31 against the code that the model's range at
+    the same corner gives for the same imbalance."""
+    checks = []
+    for corner, msel in itertools.product(CORNERS, (12, 31)):
+        folder = run / "spec" / "convert" / f"{corner}_msel_{msel}"
+        deck = read_text(folder / "run.sp")
+        found = re.findall(r"^\.param imbalance\s*=\s*(\S+)", deck, re.M)
+        if len(found) != 1:
+            raise RunError(f"{folder / 'run.sp'}: {len(found)} imbalance lines")
+        imbalance = quantity(found[0])
+        text = read_text(folder / "post.log")
+        code = printed(text, "code", folder / "post.log")
+        span = full_scale(models[corner]["parameters"], msel)
+        measured = imbalance * 512 / (code - 512) if code != 512 else math.inf
+        checks.append({"corner": corner, "msel": msel, "imbalance": imbalance, "code": code,
+                       "expected": 512 + 512 * imbalance / span, "model_pct": span * 100,
+                       "measured_pct": measured * 100})
+    return checks
+
+
+# area
 
 def quantity(text):
     match = NUMBER.match(text)
@@ -404,7 +489,348 @@ def drawn_area_of(run):
     return float(area)
 
 
-def print_tables(ranges, areas, fill):
+def controller_area(run):
+    """Die and placed cell area of the routed controller, from the router's log."""
+    path = run / "spec" / "flow" / "tt" / "5_2_route.log"
+    text = read_text(path)
+    units = re.findall(r"^Units:\s+(\d+)\s*$", text, re.M)
+    die = re.findall(r"^Die area:\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text,
+                     re.M)
+    design = re.findall(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", text, re.M)
+    if not (units and die and design):
+        raise RunError(f"{path}: no units, die area or design area")
+    scale = float(units[-1])
+    left, bottom, right, top = (float(value) / scale for value in die[-1])
+    if right <= left or top <= bottom:
+        raise RunError(f"{path}: empty die")
+    return {"width_um": right - left, "height_um": top - bottom,
+            "die_um2": (right - left) * (top - bottom), "cells_um2": float(design[-1][0]),
+            "utilisation_pct": float(design[-1][1])}
+
+
+# results of every row
+
+def configuration(path):
+    """Corners, benches and rows of a signoff configuration with its included limits file."""
+    with open(path, "rb") as stream:
+        own = tomllib.load(stream)
+    with open(ROOT / own["include"], "rb") as stream:
+        limits = tomllib.load(stream)
+    corners = [corner["name"] for corner in limits["corner"]]
+    benches = {bench["name"]: bench for bench in limits.get("bench", []) + own.get("bench", [])}
+    rows = limits.get("spec", []) + own.get("spec", [])
+    cells = own.get("library", {}).get("cells", [])
+    return corners, benches, rows, cells
+
+
+def row_runs(row, corners):
+    """(corner, folder name, place in values.csv) of every run a row judges."""
+    at = row.get("at", {})
+    choices = [value if isinstance(value, list) else [value] for value in at.values()]
+    runs = []
+    for corner in row.get("corners", corners):
+        for combination in itertools.product(*choices):
+            folder = corner + "".join(f"_{key}_{value}" for key, value in zip(at, combination))
+            where = " ".join([corner] + [f"{key}={value}" for key, value in zip(at, combination)])
+            if row.get("samples"):
+                for sample in range(1, row["samples"] + 1):
+                    runs.append((corner, f"{folder}_sample_{sample}", f"{where} sample {sample}"))
+            else:
+                runs.append((corner, folder, where))
+    return runs
+
+
+def run_values(folder, name):
+    """Every value printed under the name in the run's logs, or the line that says why the run
+    stopped."""
+    for log in ("post.log", "command.log", "run.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        text = path.read_text()
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if found:
+            try:
+                values = [float(value) for value in found]
+            except ValueError as error:
+                raise RunError(f"{path}: {name} is not a number") from error
+            if not all(math.isfinite(value) for value in values):
+                raise RunError(f"{path}: {name} is not finite")
+            return values, None
+    stop = stop_in(folder)
+    if stop:
+        return [], stop
+    raise RunError(f"{folder}: no {name} printed and no stop in its logs")
+
+
+def worst(row, values):
+    """The value with the least margin to the row's limits."""
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def judged(row, values, stops):
+    """pass or fail as signoff judges a row, for the stretch rows that its report leaves out."""
+    if stops or not values:
+        return "error"
+    value = worst(row, values)
+    return "pass" if row.get("min", -math.inf) <= value <= row.get("max", math.inf) else "fail"
+
+
+def row_source(row, bench, folders, cells):
+    if bench == "model":
+        return "model"
+    if row["figure"] == "ramp.model_error_lsb":
+        return "model and schematic"
+    if bench == "logic":
+        return "RTL and model"
+    if bench == "flow":
+        return "routed controller"
+    extracted = extracted_cells(folders)
+    if cells and extracted >= set(cells):
+        return "extracted"
+    return "schematic, V_DAC generator extracted" if DRAWN in extracted else "schematic"
+
+
+def row_results(run, configuration_path):
+    """For every row of the configuration: its worst figure at each corner, the runs that
+    stopped, the source, and the report's verdict on it."""
+    corners, _, rows, cells = configuration(configuration_path)
+    report = load_report(run)
+    values = recorded(run)
+    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    results = []
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        item = items.get(row["name"], {})
+        # a bench missing as a whole is reported only where signoff failed the row for it
+        if not (run / "spec" / bench).is_dir() and (item.get("status") in ("fail", "error")
+                                                     or row.get("stretch")):
+            results.append({"row": row, "bench": bench, "corners": {}, "stops": [],
+                            "runs": 0, "source": "", "status": item.get("status", "error"),
+                            "pending": item.get("pending"),
+                            "not_run": item.get("text", f"no {bench} bench in the run")})
+            continue
+        per_corner, stops, folders, every = {}, [], [], []
+        for corner, folder_name, where in row_runs(row, corners):
+            folder = run / "spec" / bench / folder_name
+            if not folder.is_dir():
+                raise RunError(f"{folder}: no such run folder for {row['name']}")
+            folders.append(folder)
+            found, stop = run_values(folder, name)
+            if stop:
+                stops.append((where, stop))
+                per_corner.setdefault(corner, [])
+                continue
+            value = worst(row, found)
+            if (row["name"], where) in values and not math.isclose(
+                    values[(row["name"], where)], value, rel_tol=1e-4, abs_tol=1e-12):
+                raise RunError(f"{folder}: {row['name']} {value:g} against "
+                               f"{values[(row['name'], where)]:g} in values.csv")
+            per_corner.setdefault(corner, []).append(value)
+            every.append(value)
+        reported = report.get("figures", {}).get(f"spec.{row['name']}")
+        if reported is not None and every and not math.isclose(reported, worst(row, every),
+                                                                rel_tol=1e-4, abs_tol=1e-12):
+            raise RunError(f"{run}: {row['name']} is {reported:g} in the report and "
+                           f"{worst(row, every):g} in the run logs")
+        results.append({"row": row, "bench": bench,
+                        "corners": {corner: worst(row, found) if found else None
+                                    for corner, found in per_corner.items()},
+                        "stops": stops, "runs": len(row_runs(row, corners)),
+                        "source": row_source(row, bench, folders, cells),
+                        "status": item.get("status", judged(row, every, stops)),
+                        "pending": item.get("pending"), "not_run": None})
+    return results
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}"
+    return f"at most {row['max']:g} {unit}"
+
+
+def conditions_text(row):
+    parts = []
+    bench, name = row["figure"].split(".", 1)
+    if bench == "pulse" and name in PULSE_CODES:
+        parts.append(f"SPL_TRIM {PULSE_CODES[name]}")
+    for key, value in row.get("at", {}).items():
+        values = value if isinstance(value, list) else [value]
+        if key == "ramp_step":
+            parts.append(f"{len(values)} ramp points")
+        else:
+            name = "MSEL" if key == "msel" else key.replace("_", " ")
+            parts.append(f"{name} {' and '.join(str(item) for item in values)}")
+    if row.get("samples"):
+        parts.append(f"{row['samples']} samples")
+    return ", ".join(parts)
+
+
+def met_text(result):
+    status = result["status"]
+    met = {"pass": "yes", "fail": "no", "error": "no"}.get(status, status)
+    if result["row"].get("stretch"):
+        met = f"{'met' if status == 'pass' else 'missed'} (stretch goal)"
+    if result["stops"]:
+        met += f", {len(result['stops'])} of {result['runs']} runs stopped"
+    return met
+
+
+def number_text(value):
+    """Four significant digits, without an exponent for the microvolt figures."""
+    if value != 0 and abs(value) < 0.01:
+        return np.format_float_positional(value, precision=2, fractional=False)
+    return f"{value:.4g}"
+
+
+def print_results(results, configuration_name):
+    for result in results:
+        row = result["row"]
+        if result["not_run"] is not None:
+            print(f"| {row['name']} | not run: {result['not_run']} |")
+            continue
+        cells = []
+        for corner in CORNERS:
+            if corner not in result["corners"]:
+                cells.append("")
+            elif result["corners"][corner] is None:
+                cells.append("stopped")
+            else:
+                cells.append(number_text(result["corners"][corner]))
+        print(f"| {row['name']} | {' | '.join(cells)} | {limit_text(row)} "
+              f"| {conditions_text(row)} | {result['source']} "
+              f"| {result['bench']}, {configuration_name} | {met_text(result)} |")
+        for where, stop in result["stops"]:
+            print(f"|   stopped at {where}: {stop} |")
+
+
+# plots
+
+def limits(rows):
+    with open(LIMITS, "rb") as stream:
+        specs = {spec["name"]: spec for spec in tomllib.load(stream)["spec"]}
+    return {row: (specs[row].get("min"), specs[row].get("max")) for row in rows}
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9})
+    return plt
+
+
+def finish(plt, figure, caption, path):
+    caption = textwrap.fill(caption, 135)
+    lines = caption.count("\n") + 1
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.3")
+    figure.tight_layout(rect=(0, 0.01 + 0.025 * lines, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_ramp(points, stopped, source, label, path):
+    plt = pyplot()
+    limit = limits(["ramp_code_error"])["ramp_code_error"][1]
+    imbalance = [point["imbalance"] * 100 for point in points]
+    with_model = points[0]["model_code"] is not None
+
+    figure, (transfer, error) = plt.subplots(1, 2, figsize=(6, 4), dpi=100)
+    transfer.plot(imbalance, [point["nominal"] for point in points], color="0.6", lw=1,
+                  label="nominal")
+    transfer.plot(imbalance, [point["code"] for point in points], "o", ms=3, label="transistors")
+    if with_model:
+        transfer.plot(imbalance, [point["model_code"] for point in points], "x", ms=4,
+                      label="model")
+    transfer.set_xlabel("imbalance (% of excitation)")
+    transfer.set_ylabel("DATA")
+    transfer.set_title("Transfer, MSEL 31, tt")
+    transfer.legend(loc="upper left", fontsize=7)
+    transfer.grid(alpha=0.3)
+
+    error.plot(imbalance, [point["error"] for point in points], "o-", ms=3, lw=1,
+               label="transistors")
+    if with_model:
+        error.plot(imbalance, [point["model_error"] for point in points], "x-", ms=4, lw=1,
+                   label="model")
+    largest = max(abs(point[name]) for point in points for name in ("error", "model_error")
+                  if point[name] is not None)
+    error.set_ylim(-largest - 2, largest + 2)
+    error.set_xlabel("imbalance (% of excitation)")
+    error.set_ylabel("code - nominal (LSB)")
+    error.set_title(f"Code error (limit {limit:g} LSB)")
+    error.legend(loc="upper center", fontsize=7)
+    error.grid(alpha=0.3)
+
+    what = f"transistors: {source}" + (", model: parameters from block runs at tt"
+                                        if with_model else "")
+    if stopped:
+        what += ", transistor run stopped at " + ", ".join(
+            f"step {step} ({imbalance * 100:.2f} %)" for step, imbalance, _ in stopped)
+    finish(plt, figure, f"{label}, {what}", path)
+
+
+def plot_pulse(widths, source, label, path):
+    plt = pyplot()
+    bound = limits(["pulse_shortest", "pulse_longest", "pulse_nominal"])
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, marker in zip(CORNERS, "os^"):
+        codes = sorted(widths[corner])
+        # join the points only where no code between them is missing
+        style = "-" if codes == list(range(codes[0], codes[-1] + 1)) else ""
+        axes.plot(codes, [widths[corner][code] for code in codes], marker + style, ms=5, lw=1,
+                  label=corner)
+
+    shortest, longest = bound["pulse_shortest"][1], bound["pulse_longest"][0]
+    low, high = bound["pulse_nominal"]
+    axes.hlines([shortest, longest], [-0.4, 14.6], [0.4, 15.4], color="tab:red", lw=1.5)
+    axes.vlines(13, low, high, color="tab:red", lw=3, alpha=0.5)
+    axes.annotate(f"at most {shortest:g}", (0.5, shortest), fontsize=7, color="tab:red",
+                  va="center")
+    axes.annotate(f"at least {longest:g}", (14.5, longest), fontsize=7, color="tab:red",
+                  va="center", ha="right")
+    axes.annotate(f"{low:g} to {high:g} at tt", (12.5, (low + high) / 2), fontsize=7,
+                  color="tab:red", va="center", ha="right")
+    axes.set_xlabel("SPL_TRIM")
+    axes.set_ylabel("pulse width (ns)")
+    axes.set_xticks(range(16))
+    axes.set_title("Sampling pulse width against SPL_TRIM, with the limits")
+    axes.legend(loc="upper left", fontsize=7)
+    axes.grid(alpha=0.3)
+
+    finish(plt, figure, f"{label}, {source}", path)
+
+
+def plot_spectrum(model, label, path):
+    plt = pyplot()
+    decibels = model["spectrum"]
+    count = model["codes"].size
+    printed_figures = model["printed"]
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    frequency = np.arange(decibels.size) / count
+    axes.plot(frequency[1:], decibels[1:], lw=0.8)
+    axes.set_xlim(0, 0.5)
+    axes.set_ylim(-120, 5)
+    axes.set_xlabel("frequency (fraction of the conversion rate)")
+    axes.set_ylabel("power (dB below full scale)")
+    axes.set_title(f"Model, full-scale sine, {count} conversions at OSR 1, tt, MSEL 31")
+    axes.annotate(f"SNR {printed_figures['snr_db']:.1f} dB at OSR 1, "
+                  f"{printed_figures['snr_osr4_db']:.1f} dB at OSR 4",
+                  (0.98, 0.95), xycoords="axes fraction", ha="right", va="top", fontsize=8)
+    axes.grid(alpha=0.3)
+
+    finish(plt, figure, f"{label}, model with noise from .noise estimates of the blocks", path)
+
+
+# tables
+
+def print_tables(ranges, checks, areas, fill, controller):
     print("| MSEL | Lifted cells | C_X (C_u) | Range (% of excitation) | Range at 3.3 V (mV) "
           "| LSB at 3.3 V (uV) |")
     print("|---|---|---|---|---|---|")
@@ -412,14 +838,53 @@ def print_tables(ranges, areas, fill):
         print(f"| {row['msel']} | {row['lifted']} | {row['cx']:.0f} | +/-{row['range_pct']:.2f} "
               f"| +/-{row['range_mv']:.0f} | {row['lsb_uv']:.0f} |")
     print()
+    print("| Corner | MSEL | Imbalance (%) | Model range (%) | Code from the model's range "
+          "| Transistor code | Range from the code (%) |")
+    print("|---|---|---|---|---|---|---|")
+    for check in checks:
+        print(f"| {check['corner']} | {check['msel']} | {check['imbalance'] * 100:g} "
+              f"| {check['model_pct']:.3f} | {check['expected']:.1f} | {check['code']:.0f} "
+              f"| {check['measured_pct']:.3f} |")
+    print()
     print(f"Area, drawn block over its summed device area: {fill:.2f}")
     print("| Cell | Instances | Device area (um2) | Area (um2) | Basis |")
     print("|---|---|---|---|---|")
     for row in areas:
         print(f"| {row['cell']} | {row['count']} | {row['devices_um2']:,.0f} "
               f"| {row['area_um2']:,.0f} | {row['basis']} |")
-    print(f"| total | | {sum(row['devices_um2'] for row in areas):,.0f} "
-          f"| {sum(row['area_um2'] for row in areas):,.0f} | |")
+    print(f"| bdc_ctrl | 1 | | {controller['die_um2']:,.0f} | placed and routed |")
+    print(f"| total | | | {sum(row['area_um2'] for row in areas) + controller['die_um2']:,.0f} | |")
+    print(f"controller: {controller['width_um']:.2f} um x {controller['height_um']:.2f} um, "
+          f"cells {controller['cells_um2']:,.0f} um2 ({controller['utilisation_pct']:g} % of the core)")
+
+
+def print_model(models):
+    print("| Block | Node | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name, (block, node) in NOISE_SOURCES.items():
+        print(f"| {block} | {node} | " + " | ".join(
+            f"{models[corner]['parameters'][name] * 1e6:.1f}" for corner in CORNERS) + " |")
+    for name, block in COMPARATOR_PARTS.items():
+        print(f"| {block} | comparator input | " + " | ".join(
+            f"{models[corner]['printed'][name]:.1f}" for corner in CORNERS) + " |")
+    print()
+    print("| | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for name, title in (("snr_db", "SNR at OSR 1 (dB)"), ("snr_osr4_db", "SNR at OSR 4 (dB)")):
+        print(f"| {title} | " + " | ".join(f"{models[corner]['printed'][name]:.1f}"
+                                           for corner in CORNERS) + " |")
+    # a sine of 500 LSB amplitude carries 500 / sqrt(2) LSB rms
+    print("| noise and distortion at OSR 1 (LSB rms) | " + " | ".join(
+        f"{model_bench.AMPLITUDE / math.sqrt(2) / 10 ** (models[corner]['printed']['snr_db'] / 20):.2f}"
+        for corner in CORNERS) + " |")
+    print("| VEX at the sample (V) | " + " | ".join(
+        f"{models[corner]['printed']['vex_v']:.3f}" for corner in CORNERS) + " |")
+
+
+def energy_of(run):
+    path = run / "spec" / "energy" / "tt_msel_31" / "post.log"
+    text = read_text(path)
+    return {name: printed(text, name, path) for name in ("energy_nj", "code", "conversion_us")}
 
 
 def main(arguments=None):
@@ -427,6 +892,8 @@ def main(arguments=None):
     parser.add_argument("run", nargs="?", type=Path, default=RUN)
     parser.add_argument("--drawn-run", type=Path,
                         help="signoff run of the drawn block (default: vdacgen beside the run)")
+    parser.add_argument("--label", default="signoff run",
+                        help="what made the run, as it should read before 'of commit'")
     parser.add_argument("--out", type=Path, default=DOC)
     parser.add_argument("--lef", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"))
@@ -436,21 +903,40 @@ def main(arguments=None):
 
     try:
         report = load_report(run)
-        label = run_label(run, report)
-        points, ramp_source = ramp_points(run)
+        label = run_label(run, report, options.label)
+        points, ramp_source, ramp_stopped = ramp_points(run)
         widths, pulse_source = pulse_widths(run)
+        models = {corner: model_run(run, corner) for corner in CORNERS}
         lifted = lift_table()
+        ranges = msel_ranges(lifted, models["tt"]["parameters"])
+        checks = range_checks(run, models)
         areas, fill = area_estimate(ROOT / "spice", "bdc_top", drawn_area_of(drawn_run),
                                     standard_cells(options.lef))
+        controller = controller_area(run)
+        energy = energy_of(run)
+        results = {"lerbridgeadc": row_results(run, CONFIGURATIONS["lerbridgeadc"]),
+                   "vdacgen": row_results(drawn_run, CONFIGURATIONS["vdacgen"])}
     except RunError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
 
     options.out.mkdir(parents=True, exist_ok=True)
-    plot_ramp(points, ramp_source, label, options.out / "datasheet_ramp.png")
+    plot_ramp(points, ramp_stopped, ramp_source, label, options.out / "datasheet_ramp.png")
     plot_pulse(widths, pulse_source, label, options.out / "datasheet_pulse.png")
+    plot_spectrum(models["tt"], label, options.out / "datasheet_spectrum.png")
     print(f"plots from the {label}")
-    print_tables(msel_ranges(lifted), areas, fill)
+    print()
+    print_tables(ranges, checks, areas, fill, controller)
+    print()
+    print_model(models)
+    print()
+    print(f"energy {energy['energy_nj']:.4g} nJ, code {energy['code']:.0f}, "
+          f"{energy['conversion_us']:.2f} us from PD falling to DONE")
+    print()
+    print("| Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for name, found in results.items():
+        print_results(found, name)
     return 0
 
 

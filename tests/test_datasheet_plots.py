@@ -2,17 +2,20 @@
 
 import hashlib
 import json
+import math
 import shutil
 import struct
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots as datasheet  # noqa: E402
+from model import conversions  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -39,8 +42,9 @@ def png_size(path):
 # ramp
 
 def test_ramp_points_known_answer(run):
-    points, source = datasheet.ramp_points(run)
+    points, source, stopped = datasheet.ramp_points(run)
     assert len(points) == 16
+    assert stopped == []
     assert source == "schematic with bdc_vdacgen extracted"
 
     first, last = points[0], points[-1]
@@ -51,13 +55,23 @@ def test_ramp_points_known_answer(run):
     assert last["nominal"] == pytest.approx(1009.0874, abs=1e-4)
     assert last["error"] == pytest.approx(-1.0874, abs=1e-4)
     assert points[2]["error"] == pytest.approx(0.5307, abs=1e-4)
-    assert all(point["model_error"] is None for point in points)
+    assert [point["model_code"] - point["code"] for point in points[:4]] == [-1, 0, 1, -1]
+    assert first["model_error"] == pytest.approx(-1.9126, abs=1e-4)
 
 
 def test_missing_ramp_point_fails(run):
     shutil.rmtree(run / "spec" / "ramp" / "tt_ramp_step_5")
     with pytest.raises(datasheet.RunError, match="ramp step 5"):
         datasheet.ramp_points(run)
+
+
+def test_stopped_ramp_point_is_left_out(run):
+    folder = run / "spec" / "ramp" / "tt_ramp_step_1"
+    (folder / "command.log").write_text(f"ramp: ngspice failed, see {folder / 'ramp.log'}\n")
+    (folder / "ramp.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.48e-06\n")
+    points, _, stopped = datasheet.ramp_points(run)
+    assert len(points) == 15
+    assert stopped == [(1, pytest.approx(-0.02 + 0.04 / 15), "doAnalyses: TRAN:  Timestep too small; time = 9.48e-06")]
 
 
 def test_missing_ramp_figure_fails(run):
@@ -83,16 +97,26 @@ def test_ramp_point_against_values_csv(run):
         datasheet.ramp_points(run)
 
 
-def test_model_series_needs_every_point(run):
-    folders = sorted((run / "spec" / "ramp").iterdir())
-    for index, folder in enumerate(folders):
-        with open(folder / "command.log", "a") as stream:
-            stream.write(f"model_error_lsb = {index % 3}\n")
-    points, _ = datasheet.ramp_points(run)
-    assert sorted(point["model_error"] for point in points)[-1] == 2
+def test_run_before_the_model_has_no_model_codes(run):
+    for folder in (run / "spec" / "ramp").iterdir():
+        path = folder / "command.log"
+        path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                                if not line.startswith("model_")))
+    points, _, _ = datasheet.ramp_points(run)
+    assert all(point["model_code"] is None for point in points)
 
-    edit(folders[0] / "command.log", "model_error_lsb", "model_code")
-    with pytest.raises(datasheet.RunError, match="model_error_lsb at 15 of 16"):
+
+def test_model_code_at_every_point_or_none(run):
+    path = run / "spec" / "ramp" / "tt_ramp_step_6" / "command.log"
+    path.write_text(path.read_text().replace("model_code", "model_cod"))
+    with pytest.raises(datasheet.RunError, match="0 lines of model_code"):
+        datasheet.ramp_points(run)
+
+
+def test_model_code_against_its_error(run):
+    edit(run / "spec" / "ramp" / "tt_ramp_step_0" / "command.log", "model_error_lsb = 1",
+         "model_error_lsb = 2")
+    with pytest.raises(datasheet.RunError, match="model error"):
         datasheet.ramp_points(run)
 
 
@@ -124,19 +148,198 @@ def test_pulse_against_values_csv(run):
         datasheet.pulse_widths(run)
 
 
+# model bench
+
+def test_spectrum_known_answer():
+    index = np.arange(1024)
+    sine = 512 + 256 * np.sin(2 * np.pi * 13 * index / 1024)
+    noise = np.random.default_rng(1).normal(0.0, 2.0, index.size)
+    decibels, snr = datasheet.spectrum(sine + noise, 13)
+    # half of full scale is 6.02 dB down
+    assert decibels[13] == pytest.approx(-6.02, abs=0.05)
+    expected = 10 * math.log10(256 ** 2 / 2 / np.var(noise))
+    assert snr == pytest.approx(expected, abs=0.1)
+    assert snr == pytest.approx(conversions.snr_db(sine + noise, 13), abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles", [16, 0, 600])
+def test_spectrum_of_incoherent_sine_fails(cycles):
+    with pytest.raises(datasheet.RunError, match="coherent"):
+        datasheet.spectrum(np.ones(1024), cycles)
+
+
+def test_model_run_known_answer(run):
+    model = datasheet.model_run(run, "tt")
+    assert model["printed"]["snr_db"] == pytest.approx(47.26)
+    assert model["codes"].size == 1024
+    assert model["parameters"]["c_unary"] == pytest.approx(428.0728e-15)
+    assert model["spectrum"][13] == pytest.approx(20 * math.log10(500 / 512), abs=0.05)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("snr_db = 47.26", "snr_db = 49.26", "the codes give"),
+    ("snr_osr4_db = 53.47", "snr_osr4_db = 50.47", "the codes give"),
+    ("snr_db = 47.26", "snr_db = fast", "snr_db is fast"),
+])
+def test_model_run_with_a_wrong_figure_fails(run, old, new, message):
+    edit(run / "spec" / "model" / "tt" / "command.log", old, new)
+    with pytest.raises(datasheet.RunError, match=message):
+        datasheet.model_run(run, "tt")
+
+
+def test_model_run_with_garbled_codes_fails(run):
+    path = run / "spec" / "model" / "tt" / "sine_codes.txt"
+    codes = path.read_text().split()
+    path.write_text("\n".join(codes[:-1]) + "\n")
+    with pytest.raises(datasheet.RunError, match="1023 codes"):
+        datasheet.model_run(run, "tt")
+    path.write_text("\n".join(codes[:-1] + ["1024"]) + "\n")
+    with pytest.raises(datasheet.RunError, match="no DATA value"):
+        datasheet.model_run(run, "tt")
+
+
+def test_model_run_without_a_capacitor_fails(run):
+    edit(run / "spec" / "model" / "tt" / "model.params", "c_divider", "c_divide")
+    with pytest.raises(datasheet.RunError, match="no c_divider"):
+        datasheet.model_run(run, "tt")
+
+
+# ranges
+
+def model_defaults():
+    """The capacitors that the model declares, for which its comments give C_X = 1412 C_u at
+    MSEL 31 and a divider of exactly 10/11."""
+    return {"c_unit": 9.775e-15, "c_unary": 428.0728e-15, "c_unary_top": 3.33e-15,
+            "c_select": 1.83e-15, "c_x_wire": 40e-15, "c_bridge": 9.85175e-15,
+            "c_lower_wire": 2.38e-15, "c_exs": 4.00162e-12, "c_divider": 400.162e-15,
+            "buffer_gain": 1.0}
+
+
+def test_msel_ranges_known_answer():
+    lifted = datasheet.lift_table()
+    ranges = {row["msel"]: row for row in datasheet.msel_ranges(lifted, model_defaults())}
+    assert sorted(ranges) == list(range(12, 32))
+    assert ranges[31]["cx"] == pytest.approx(1412, abs=0.5)
+    # each cell adds 428.07 fF plus 3.33 fF, 44.13 C_u
+    assert ranges[12]["cx"] == pytest.approx(1412 - 19 * 44.13, abs=0.5)
+    assert ranges[31]["range_pct"] == pytest.approx(100 * 32 / 1412 * 10 / 11, rel=1e-3)
+    assert ranges[31]["range_mv"] == pytest.approx(68.0, abs=0.1)
+    assert ranges[12]["range_pct"] == pytest.approx(5.07, abs=0.01)
+    assert ranges[31]["lsb_uv"] == pytest.approx(2 * 68.0e3 / 1024, rel=1e-3)
+    assert [ranges[msel]["lifted"] for msel in (12, 13, 14, 15, 30, 31)] == [9, 9, 10, 11, 21, 21]
+
+
+def test_range_checks_against_the_convert_codes(run):
+    models = {corner: datasheet.model_run(run, corner) for corner in datasheet.CORNERS}
+    checks = {(check["corner"], check["msel"]): check for check in datasheet.range_checks(run, models)}
+    tt = checks[("tt", 31)]
+    assert tt["code"] == 768
+    assert tt["model_pct"] == pytest.approx(2.064, abs=0.001)
+    assert tt["expected"] == pytest.approx(512 + 512 * 1.03 / 2.064, abs=0.1)
+    assert tt["measured_pct"] == pytest.approx(1.03 * 512 / 256, rel=1e-6)
+    assert checks[("ss_cold", 12)]["measured_pct"] == pytest.approx(1.03 * 512 / 103, rel=1e-6)
+
+
+def test_range_check_without_a_code_fails(run):
+    edit(run / "spec" / "convert" / "ff_hot_msel_12" / "post.log", "code = ", "")
+    models = {corner: datasheet.model_run(run, corner) for corner in datasheet.CORNERS}
+    with pytest.raises(datasheet.RunError, match="0 lines of code"):
+        datasheet.range_checks(run, models)
+
+
+# results of every row
+
+@pytest.fixture
+def configurations(monkeypatch):
+    found = {name: CASES / f"{name}.toml" for name in ("lerbridgeadc", "vdacgen")}
+    monkeypatch.setattr(datasheet, "CONFIGURATIONS", found)
+    return found
+
+
+def test_row_results_known_answer(run, configurations):
+    results = {result["row"]["name"]: result
+               for result in datasheet.row_results(run, configurations["lerbridgeadc"])}
+    assert results["ramp_code_error"]["corners"] == {"tt": pytest.approx(1.41748, abs=1e-6)}
+    assert results["ramp_code_error"]["runs"] == 16
+    assert results["model_agreement"]["corners"] == {"tt": 1}
+    assert results["model_agreement"]["source"] == "model and schematic"
+    assert results["comparator_window"]["corners"] == {"tt": 0.0002, "ss_cold": 0.0002,
+                                                       "ff_hot": 0.0002}
+    assert results["convert_code_error"]["corners"]["ff_hot"] == 1
+    assert results["convert_code_error"]["source"] == "schematic, V_DAC generator extracted"
+    assert results["snr"]["corners"] == {"tt": 47.26, "ss_cold": 46.19, "ff_hot": 48.03}
+    assert results["snr"]["source"] == "model"
+    assert results["snr_osr4"]["status"] == "fail"
+    assert results["pulse_shortest"]["corners"] == {"tt": 50.5, "ss_cold": 55.0, "ff_hot": 44.0}
+    assert results["pulse_shortest"]["source"] == "schematic"
+    assert results["energy"]["status"] == "pass"
+
+    drawn = datasheet.row_results(run.parent / "vdacgen", configurations["vdacgen"])
+    assert drawn[0]["corners"] == {"tt": 34.5}
+    assert drawn[0]["source"] == "extracted"
+
+
+def test_stopped_run_is_counted(run, configurations):
+    folder = run / "spec" / "convert" / "tt_msel_12"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.47e-06\n")
+    results = {result["row"]["name"]: result
+               for result in datasheet.row_results(run, configurations["lerbridgeadc"])}
+    window = results["comparator_window"]
+    assert window["stops"] == [("tt msel=12", "doAnalyses: TRAN:  Timestep too small; time = 9.47e-06")]
+    assert window["corners"]["tt"] == 0.0002
+    assert "1 of 6 runs stopped" in datasheet.met_text(window)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run: shutil.rmtree(run / "spec" / "convert" / "ss_cold_msel_31"), "no such run folder"),
+    (lambda run: edit(run / "spec" / "convert" / "tt_msel_12" / "post.log", "vz_margin_mv",
+                      "vz_margin"), "no vz_margin_mv printed"),
+    (lambda run: edit(run / "spec" / "convert" / "tt_msel_12" / "post.log", "0.0002", "nan"),
+     "not finite"),
+    (lambda run: edit(run / "spec" / "energy" / "tt_msel_31" / "post.log", "1.0547", "1.547"),
+     "in the report"),
+])
+def test_garbled_row_fails(run, configurations, change, message):
+    change(run)
+    with pytest.raises(datasheet.RunError, match=message):
+        datasheet.row_results(run, configurations["lerbridgeadc"])
+
+
+# area and energy
+
+def test_controller_area_known_answer(run):
+    area = datasheet.controller_area(run)
+    assert area["width_um"] == pytest.approx(150.0)
+    assert area["height_um"] == pytest.approx(120.0)
+    assert area["die_um2"] == pytest.approx(18000.0)
+    assert area["cells_um2"] == pytest.approx(9000.0)
+
+
+def test_controller_area_without_units_fails(run):
+    edit(run / "spec" / "flow" / "tt" / "5_2_route.log", "Units:", "Unit:")
+    with pytest.raises(datasheet.RunError, match="no units"):
+        datasheet.controller_area(run)
+
+
 # run and plots
 
-def test_plots_written(run, tmp_path, capsys):
+def test_plots_written(run, tmp_path, capsys, configurations):
     out = tmp_path / "doc"
     assert datasheet.main([str(run), "--out", str(out), "--lef", str(CASES / "cells.lef")]) == 0
-    for name in ("datasheet_ramp.png", "datasheet_pulse.png"):
+    for name in ("datasheet_ramp.png", "datasheet_pulse.png", "datasheet_spectrum.png"):
         assert png_size(out / name) == (600, 400)
-        assert (out / name).stat().st_size < 60_000
-    assert f"signoff run in {run}" in capsys.readouterr().out
+        assert (out / name).stat().st_size < 80_000
+    printed = capsys.readouterr().out
+    assert f"signoff run in {run}" in printed
+    assert "| snr | 47.26 | 46.19 | 48.03 | at least 46 dB |" in printed
+    assert "energy 1.055 nJ" in printed
 
 
-@pytest.mark.parametrize("remove", ["report.json", "spec/values.csv", "spec/pulse/tt/run.log"])
-def test_missing_run_input_stops(run, tmp_path, remove, capsys):
+@pytest.mark.parametrize("remove", ["report.json", "spec/values.csv", "spec/pulse/tt/run.log",
+                                    "spec/model/ss_cold/sine_codes.txt",
+                                    "spec/flow/tt/5_2_route.log"])
+def test_missing_run_input_stops(run, tmp_path, remove, capsys, configurations):
     (run / remove).unlink()
     out = tmp_path / "doc"
     assert datasheet.main([str(run), "--out", str(out), "--lef", str(CASES / "cells.lef")]) == 1
@@ -168,17 +371,6 @@ def test_run_label_names_the_commit(tmp_path):
 
 
 # tables
-
-def test_msel_ranges_known_answer():
-    lifted = datasheet.lift_table()
-    ranges = {row["msel"]: row for row in datasheet.msel_ranges(lifted)}
-    assert sorted(ranges) == list(range(12, 32))
-    assert ranges[31]["range_pct"] == pytest.approx(2.06, abs=0.005)
-    assert ranges[31]["range_mv"] == pytest.approx(68, abs=0.5)
-    assert ranges[12]["range_pct"] == pytest.approx(5.09, abs=0.005)
-    assert ranges[31]["lsb_uv"] == pytest.approx(2 * 68e3 / 1024, rel=0.01)
-    assert [ranges[msel]["lifted"] for msel in (12, 13, 14, 15, 30, 31)] == [9, 9, 10, 11, 21, 21]
-
 
 def test_lift_table_with_a_missing_range_fails(tmp_path):
     text = (ROOT / "rtl" / "bdc_ctrl.sv").read_text()

@@ -1,0 +1,5 @@
+lerbridgeadc convert
+.param vbat={vh}
+.param imbalance=0.0103
+.param msel=12
+.end

@@ -1,0 +1,2 @@
+* The cells of bench convert
+* bdc_vdacgen, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench energy
+* bdc_vdacgen, extracted by Magic

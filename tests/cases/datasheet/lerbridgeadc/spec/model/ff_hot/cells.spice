@@ -1,0 +1,2 @@
+* The cells of bench model
+* bdc_vdacgen, extracted by Magic

@@ -1,0 +1,4 @@
+include = "tests/cases/datasheet/vdacgen.limits.toml"
+
+[library]
+cells = ["bdc_vdacgen"]

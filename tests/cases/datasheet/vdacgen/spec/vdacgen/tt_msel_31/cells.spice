@@ -1,0 +1,2 @@
+* The cells of bench vdacgen
+* bdc_vdacgen, extracted by Magic

@@ -26,34 +26,48 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 
 ## Results
 
-Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as
-`.ci/run` ran them in a clean clone of commit 9148af7. Every analog block is simulated as
-hand-written transistors with estimated wire loads (the schematic), except the V_DAC generator,
-which every bench simulates from its drawn layout, extracted by Magic. A row not met, or not
-built, is listed in signoff/pending. Both planted faults of this stage are caught: the halved
-Miller capacitor (vdac_phase_margin, 39.7 to 46.8 degrees, five of six runs under 45) and a wire
-drawn over the divider node (vdacgen_ratio).
+Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as `.ci/run`
+ran them in a clean clone of commit c5e9604. Every analog block is simulated as hand-written
+transistors with estimated wire loads (the schematic), except the V_DAC generator, which every bench
+simulates from its drawn layout, extracted by Magic. SNR comes from the real-number model with
+parameters from block simulations at each corner. A row not met is listed in signoff/pending with
+its reason. Where three figures are given they are for tt, ss_cold and ff_hot.
 
 | Row | Figure | Limit | Corners | Source | Met |
 |---|---|---|---|---|---|
-| ramp_code_error | 8.1 LSB worst of 16 points (+2.0 %) | at most 16 | tt | schematic, V_DAC generator extracted | yes |
-| convert_code_error | 4 / 5 / 4 LSB | at most 16 | tt / ss_cold / ff_hot, MSEL 31 | same | yes |
-| comparator_window | -0.0035 / -0.0044 / -0.0033 mV worst of MSEL 12 and 31 | at least 0 | tt / ss_cold / ff_hot | same | no |
-| vdac_settle | 13.9 / 15.8 / 12.0 us worst of MSEL 12 and 31 | at most 50 | tt / ss_cold / ff_hot | same | yes |
-| energy | not measured: the gate-level run stops at 5.7 us | at most 2.5 | tt | | no |
-| ratiometric | 8 / 7 / 7 LSB | at most 4 | tt / ss_cold / ff_hot | same | no |
-| supply_ripple | 2 / stopped / 1 LSB | at most 2 | tt / ss_cold / ff_hot | same | no (ss_cold) |
+| ramp_code_error | 4.1 LSB worst of 15 points; point 1 stopped in ngspice | at most 16 | tt, MSEL 31 | schematic, V_DAC generator extracted | no (tool) |
+| model_agreement | 3 LSB worst of 15 points | at most 2 | tt, MSEL 31 | model against schematic | no |
+| convert_code_error | 2 / 3 / 2 LSB | at most 16 | MSEL 31 | schematic, V_DAC generator extracted | yes |
+| comparator_window | +0.00006 / +0.00017 / -0.00066 mV, worst of MSEL 12 and 31 | at least 0 | all | same | no |
+| comparator_window_msel20 (own row) | -0.00061 mV | at least 0 | ff_hot, MSEL 20 | same | no |
+| vdac_settle | 34.9 us worst | at most 50 | all, MSEL 12 and 31 | same | yes |
+| energy | 1.07 nJ, PD falling to a valid code, bridge included | at most 2.5 | tt, MSEL 31 | schematic, V_DAC generator extracted, controller as kit transistors | yes |
+| ratiometric | 1 / stopped in ngspice / 1 LSB | at most 4 | all | schematic, V_DAC generator extracted | no (tool) |
+| supply_ripple | 1 / 3 / 0 LSB | at most 2 | all | same | no (ss_cold) |
 | powerdown_current | 7.3 nA | at most 10 | ff_hot | same | yes |
-| raw_offset | 0 to 14 LSB in 8 samples | at most 32 | tt | same | yes |
-| trimmed_offset | 0 LSB in every sample | at most 2 | tt / ss_cold / ff_hot, 2 samples | same | yes |
-| pulse_shortest, pulse_longest, pulse_nominal | 49.6 ns worst, 416.8 ns worst, 168.9 ns | at most 60, at least 240, 153 to 187 | all, all, tt | schematic | yes |
+| raw_offset | 2 to 11 LSB in 8 samples | at most 32 | tt | same | yes |
+| trimmed_offset | 0 LSB in five runs, ss_cold sample 2 stopped in ngspice | at most 2 | all, 2 samples | same | no (tool) |
+| pulse_shortest, pulse_longest | 49.95 ns worst, 417.0 ns worst | at most 60, at least 240 | all | schematic | yes |
+| pulse_nominal | 169.3 ns | 153 to 187 | tt | schematic | yes |
 | vdac_phase_margin | 68.9 degrees worst | at least 45 | all, MSEL 12 and 31 | schematic, V_DAC generator extracted | yes |
-| dac_node_min (own row) | -8.2 mV worst | at least -100 | all, MSEL 12 and 31 | same | yes |
-| vdac_ratio (own row) | 0.036 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
-| comparator_window_msel20 (own row) | -0.0032 mV | at least 0 | ff_hot, MSEL 20 | same | no |
-| vdacgen_settle (vdacgen) | 14.0 / 15.9 / 11.9 us worst of MSEL 12 and 31 (tt / ss_cold / ff_hot) | at most 50 | all, MSEL 12 and 31 | extracted | yes |
-| vdacgen_ratio (vdacgen, own row) | 0.056 % worst | at most 0.5 | all, MSEL 12 and 31 | extracted | yes |
-| model_agreement, snr, logic and flow rows | not built | | | | no |
+| dac_node_min (own row) | -8.3 mV worst | at least -100 | all, MSEL 12 and 31 | same | yes |
+| vdac_ratio (own row) | 0.164 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
+| snr | 52.8 / 53.7 / 52.3 dB | at least 46 | all | model, noise estimated by .noise | yes |
+| snr_osr4 (stretch) | 58.6 / 59.5 / 58.2 dB | at least 52 | all | same | yes |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | none | RTL with the model | yes |
+| setup and hold slack | 86.7 and 0.467 ns slow, 89.2 and 0.194 ns fast | at least 0 | slow, fast Liberty | controller placed and routed | yes |
+| route and antenna violations | 0 and 0 | 0 | | same | yes |
+| vdacgen_settle (vdacgen) | 13.9 / 15.9 / 11.9 us, worst of MSEL 12 and 31 | at most 50 | all | extracted | yes |
+| vdacgen_ratio (vdacgen, own row) | 0.054 % worst | at most 0.5 | all, MSEL 12 and 31 | extracted | yes |
+
+"Stopped in ngspice" marks a run that ended on "timestep too small": ngspice retries a rejected
+step from the Newton iterate that failed, and the kit's PSP devices are evaluated there, so a run
+that loses one step at a regeneration cannot recover. Those rows stand in signoff/pending with a
+reason that starts with 'tool:', and a rerun of the stopped deck with a shorter step limit
+stands in (doc/design_notes.md, section on runs that stop). The four planted faults are caught:
+the halved Miller capacitor (vdac_phase_margin), a wire drawn over the divider node
+(vdacgen_ratio), a sign slip in the offset subtraction (logic_bench) and the split array's bridge
+capacitor at twice its value (snr).
 
 The drawn V_DAC generator (layout/bdc_vdacgen.tcl, `make layout`) measures 190.8 um by 300.3 um
 (57,302 um2). It passes the kit's KLayout DRC and matches its schematic in Magic and netgen.
@@ -69,38 +83,45 @@ The drawn V_DAC generator (layout/bdc_vdacgen.tcl, `make layout`) measures 190.8
 | `make layout` | draws the V_DAC generator into build/layout/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.md |
 | `make offset-range` | a mismatched sample calibrated at MSEL 31 and converted at MSEL 12, and the reverse, outside CI |
+| `make model` | the real-number model's SNR at tt, with its parameters from that corner's block simulations |
+| `make logic` | the self-checking Icarus bench of the controller and the real-number model |
+| `make flow` | the controller's place and route on the kit's stock OpenROAD flow, into build/flow |
+| `make datasheet` | the datasheet's plots from a sign-off run folder (DATASHEET_RUN) |
 
-`make test` runs only the controller's Icarus testbench and the tests of the bench measurements.
+`make test` runs the controller's Icarus testbench, the logic bench and the tests of the bench
+measurements, without the transistor simulations.
 
 The tools it needs are make, Icarus Verilog 13 (with ngspice's ivlng library for d_cosim), Yosys
-with read_slang, ngspice 45 with XSPICE and KLU, Magic, Python 3 with NumPy, pytest and the
-klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+with read_slang, ngspice 45 with XSPICE and KLU, Magic, OpenROAD with the OpenROAD flow scripts,
+Python 3 with NumPy, Matplotlib, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 ## Simulation time
 
-The whole of `.ci/run` in a clean clone of commit 9148af7 took 71 minutes and 410 CPU minutes
-(`time`'s real and user time) on the eight logical cores of this machine, with two other
-single-threaded runs on it. That is over the 300 CPU minutes and 45 minutes that CI should keep
-to. A conversion with the controller in d_cosim takes about 6.7 CPU minutes at tt (user time of
-one run with the machine loaded), over the budget of 4. The KLU solver and a 25 ns step limit
-took it down from 7.8 minutes (doc/design_notes.md, section on simulation time).
+The whole of `.ci/run` in a clean clone of commit c5e9604 took 90 minutes and 385 CPU minutes
+(`time`'s real and user time) on the eight logical cores of this machine. That is over the 45
+minutes and 300 CPU minutes that CI should keep to. The wall time is set by the energy bench, a
+single ngspice run of about 73 minutes that starts first. Everything else had finished after about
+40 minutes. A conversion with the controller in d_cosim takes about 5.3 CPU minutes at tt, over the
+budget of 4 (doc/design_notes.md, section on simulation time).
 
-The split by bench is estimated from the user time of single runs of the same decks at tt, and
-adds up to the measured total.
+The split by bench is each run's time from its run folder, with eight runs sharing eight cores,
+so it is close to CPU time. The vdacgen configuration and the planted faults add about 5 minutes.
 
-| Bench | Runs in CI | CPU minutes a run | CPU minutes |
+| Bench | Runs in CI | Minutes a run | Minutes |
 |---|---|---|---|
-| ramp | 16 | 6.7 | 107 |
-| trim | 6 | 13 (two conversions) | 80 |
-| offset | 8 | 6.7 | 54 |
-| convert | 7 | 6.7 | 47 |
-| ratiometric | 3 | 13 (two conversions) | 40 |
-| ripple | 3 | 13 (two conversions) | 40 |
-| vdacgen, with its fault | 12 | 2.3 | 27 |
-| stability, with its fault | 12 | 1 | 12 |
-| powerdown, energy, pulse | 5 | | about 5 (energy stops at 5.7 us) |
+| ramp (with the model's block runs) | 16 | 5.7 | 92 |
+| energy | 1 | 73 | 73 |
+| trim | 6 | 10.5 (two conversions) | 63 |
+| offset | 8 | 5.3 | 42 |
+| convert | 7 | 5.3 | 37 |
+| ripple | 3 | 11.6 (two conversions) | 35 |
+| ratiometric | 3 | 8.3 (two conversions, one run stopped early) | 25 |
+| stability | 6 | 1.1 | 6 |
+| flow | 1 | 4.9 | 5 |
+| model | 3 | 0.9 | 3 |
+| powerdown, logic, pulse | 5 | | 3 |
 
 ## Pins
 
@@ -132,9 +153,11 @@ The host lowers PD to start a conversion and waits for DONE, about 51 us later (
 CLK). To calibrate, it converts once with CAL high and B_OS = 512, and writes the result to B_OS.
 The offset is a fixed voltage while an LSB scales with MSEL and with the excitation, so the host
 keeps one B_OS for each MSEL setting it uses and calibrates again when VH has moved by more than
-0.15 V since the last calibration.
+0.15 V since the last calibration. The first conversion after MSEL is lowered read 9 to 17 LSB
+high in `make offset-range` (doc/offset_across_range.md), so the host should discard it.
 
 ## Documents
 
-doc/design_notes.md records the failures met in design with their causes and fixes, and
-doc/design_review.rst the review of the plan and what covers each finding.
+doc/datasheet.md is the macro's datasheet. doc/design_notes.md records the failures met in design
+with their causes and fixes, doc/design_review.rst the review of the plan and what covers each
+finding, and doc/offset_across_range.md the calibration check across ranges.

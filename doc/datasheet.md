@@ -3,29 +3,32 @@
 lerbridgeadc is a 10-bit bridge-to-digital converter macro on IHP SG13G2 for a wireless
 pressure-sensor SoC. It reads a 6 kOhm piezoresistive Wheatstone bridge and returns the bridge's
 imbalance as a fraction of its own excitation. The bridge is powered only for a 170 ns pulse from
-the decap on VH. The same pulse samples both bridge outputs and the excitation itself, and the DAC
-reference is built from that sample, so the code does not depend on VH or on how far the decap
-droops. Between conversions the macro draws only leakage and its bias current. The technique
-follows "A 2.5nJ Duty-Cycled Bridge-to-Digital Converter Integrated in a 13mm³ Pressure-Sensing
-System" (S. Oh et al., ISSCC, paper 19.6).
+the decap on VH. The same pulse samples both bridge outputs onto 4 pF capacitors and the
+excitation onto C_EXS, and the DAC reference V_DAC is 10/11 of that excitation sample, buffered.
+The code therefore does not depend on VH or on how far the decap droops. Between conversions the
+macro draws only leakage and its bias current. The technique follows "A 2.5nJ Duty-Cycled
+Bridge-to-Digital Converter Integrated in a 13mm³ Pressure-Sensing System" (S. Oh et al., ISSCC,
+paper 19.6).
 
 ## Use
 
 The SoC connects the bridge between VEX and VSS with its two outputs on VINP and VINN, and gives
 the macro a 1.1 MHz clock, 100 nA into IBIAS and the control inputs on VDD. To convert, the host
-lowers PD and waits for DONE, then reads DATA. A balanced bridge reads 512, and the full range
-maps onto 0 to 1023:
+lowers PD, waits for DONE and reads DATA. A balanced bridge reads 512, and the full range maps
+onto 0 to 1023:
 
 DATA = 512 + 512 · (imbalance / range)
 
-where the imbalance is (VINP - VINN) / VEX and the range is set by MSEL (next section). For
-example, at MSEL 31 the range is 2.06 %, and a bridge that is 1.03 % out of balance reads 768.
-DATA holds its value through power-down until the next result is written.
+where the imbalance is (VINP - VINN) / VEX and the range is set by MSEL (see Input range). For
+example, at MSEL 31 the range is 2.06 %, and a bridge that is 1.03 % out of balance reads 768 (the
+transistors read 766 at tt). DATA holds its value through power-down until the next result is
+written.
 
 VH must carry the SoC's decap, because the excitation and the reference are both drawn from it.
-The macro was verified with 1.2 nF behind a 15 kOhm battery. The wake-up precharge and the pulse
-pull VH down by about 200 mV before the sample is taken, and the result is ratiometric to
-whatever VEX is at that moment.
+The macro was simulated with 1.2 nF behind a 15 kOhm battery. The wake-up precharge and the pulse
+pull VH down before the sample is taken, and the result is ratiometric to whatever VEX is at that
+moment. With the battery at 3.3 V, VEX is 3.17 V when the samplers open (tt, the model bench's
+generator run).
 
 ## Pins
 
@@ -53,44 +56,65 @@ so both must be held steady during a conversion.
 
 ## Input range
 
-MSEL selects how many of the 31 unary DAC capacitors are joined to each DAC node X. The 1024 codes
-span 32 unit capacitors (C_u) of V_DAC on each side, and V_DAC is 10/11 of the sampled
-excitation, so the input range is
+MSEL selects how many of the 31 unary DAC capacitors are joined to each DAC node X. The 1024
+codes move each X by 32 binary unit capacitors (C_u) switched to V_DAC, so the range is
 
-range = ± (10/11) · 32 C_u / C_X, with C_X = 44.3 C_u · MSEL + 40 C_u
+range = ± (V_DAC / EXS) · 32 C_u / C_X
 
-where 44.3 C_u is a selected unary cell with its switch and wiring and 40 C_u is the binary array
-and the rest of the node. The controller also lifts a number of the selected cells to V_DAC before
-the input is connected, which sets the comparator's common mode but not the range. The table
-below is computed from these design equations by `make datasheet`. It has not been checked
-against transistor simulation yet. That check, at MSEL 12 and 31, comes with the real-number
-model, which is not built yet.
+where C_X is everything on X at that MSEL, with the lower array seen through its bridge capacitor,
+and V_DAC / EXS is the buffer's gain times C_EXS / (C_EXS + C_divider), 10/11 by design. `make
+datasheet` computes the table in exactly this way from the capacitances that the model bench
+measures in short block runs of the netlist at tt (CI's run of commit c5e9604), which are the
+numbers the real-number model converts with. The controller also lifts a number of the selected
+cells to V_DAC before the input is connected, which sets the comparator's common mode but not the
+range.
 
 | MSEL | Lifted cells | C_X (C_u) | Range (% of excitation) | Range at 3.3 V (mV) | LSB at 3.3 V (uV) |
 |---|---|---|---|---|---|
-| 12 | 9 | 572 | +/-5.09 | +/-168 | 328 |
-| 13 | 9 | 616 | +/-4.72 | +/-156 | 304 |
-| 14 | 10 | 660 | +/-4.41 | +/-145 | 284 |
-| 15 | 11 | 704 | +/-4.13 | +/-136 | 266 |
-| 16 | 11 | 749 | +/-3.89 | +/-128 | 250 |
-| 17 | 12 | 793 | +/-3.67 | +/-121 | 236 |
-| 18 | 13 | 837 | +/-3.47 | +/-115 | 224 |
-| 19 | 13 | 882 | +/-3.30 | +/-109 | 213 |
-| 20 | 14 | 926 | +/-3.14 | +/-104 | 202 |
-| 21 | 15 | 970 | +/-3.00 | +/-99 | 193 |
-| 22 | 15 | 1015 | +/-2.87 | +/-95 | 185 |
-| 23 | 16 | 1059 | +/-2.75 | +/-91 | 177 |
-| 24 | 17 | 1103 | +/-2.64 | +/-87 | 170 |
-| 25 | 17 | 1148 | +/-2.54 | +/-84 | 163 |
-| 26 | 18 | 1192 | +/-2.44 | +/-81 | 157 |
-| 27 | 19 | 1236 | +/-2.35 | +/-78 | 152 |
-| 28 | 19 | 1280 | +/-2.27 | +/-75 | 146 |
-| 29 | 20 | 1325 | +/-2.20 | +/-72 | 142 |
-| 30 | 21 | 1369 | +/-2.12 | +/-70 | 137 |
-| 31 | 21 | 1413 | +/-2.06 | +/-68 | 133 |
+| 12 | 9 | 570 | +/-5.11 | +/-169 | 329 |
+| 13 | 9 | 614 | +/-4.74 | +/-156 | 305 |
+| 14 | 10 | 658 | +/-4.42 | +/-146 | 285 |
+| 15 | 11 | 703 | +/-4.14 | +/-137 | 267 |
+| 16 | 11 | 747 | +/-3.90 | +/-129 | 251 |
+| 17 | 12 | 791 | +/-3.68 | +/-121 | 237 |
+| 18 | 13 | 835 | +/-3.48 | +/-115 | 225 |
+| 19 | 13 | 879 | +/-3.31 | +/-109 | 213 |
+| 20 | 14 | 924 | +/-3.15 | +/-104 | 203 |
+| 21 | 15 | 968 | +/-3.01 | +/-99 | 194 |
+| 22 | 15 | 1012 | +/-2.88 | +/-95 | 185 |
+| 23 | 16 | 1056 | +/-2.76 | +/-91 | 178 |
+| 24 | 17 | 1100 | +/-2.64 | +/-87 | 170 |
+| 25 | 17 | 1145 | +/-2.54 | +/-84 | 164 |
+| 26 | 18 | 1189 | +/-2.45 | +/-81 | 158 |
+| 27 | 19 | 1233 | +/-2.36 | +/-78 | 152 |
+| 28 | 19 | 1277 | +/-2.28 | +/-75 | 147 |
+| 29 | 20 | 1322 | +/-2.20 | +/-73 | 142 |
+| 30 | 21 | 1366 | +/-2.13 | +/-70 | 137 |
+| 31 | 21 | 1410 | +/-2.06 | +/-68 | 133 |
 
-The millivolt columns assume 3.3 V of excitation. The percentage is what the macro actually
-holds, because VEX at the sample sits below VH (about 3.08 V at tt with VH at 3.3 V).
+The millivolt columns assume 3.3 V of excitation. The percentage is what the macro holds, because
+VEX at the sample sits below VH.
+
+The convert bench converts 1.03 % of excitation at MSEL 12 and 31 at every corner (schematic with
+the extracted V_DAC generator, CI's run of commit c5e9604). The table below compares its code
+with the code that the model's range at the same corner predicts, and gives the range that the
+code implies. The convert bench has no mismatch, so its offset is near zero.
+
+| Corner | MSEL | Model range (%) | Code from the model's range | Transistor code | Range from the code (%) |
+|---|---|---|---|---|---|
+| tt | 12 | 5.107 | 615.3 | 614 | 5.170 |
+| tt | 31 | 2.064 | 767.5 | 766 | 2.076 |
+| ss_cold | 12 | 5.100 | 615.4 | 614 | 5.170 |
+| ss_cold | 31 | 2.060 | 768.0 | 765 | 2.084 |
+| ff_hot | 12 | 5.111 | 615.2 | 614 | 5.170 |
+| ff_hot | 31 | 2.067 | 767.1 | 766 | 2.076 |
+
+The transistors read 1 to 3 LSB below the code that the capacitors predict, so their range is
+1.1 % to 1.4 % wider than the table's at MSEL 12 and 0.4 % to 1.2 % wider at MSEL 31. At MSEL 12
+one LSB of code is about 1 % of the range, so there the two agree to within about one LSB. The
+capacitors leave out the comparator's kick that follows X_P - X_N, which acts as a gain error
+("Design notes", section Model against the transistors), so the table should be read as good to
+about 1 %.
 
 ## Conversion sequence
 
@@ -110,10 +134,10 @@ rising edges, and the cycles below are counted from there.
 | Idle | 56 on | | every analog block off until the next conversion |
 
 DONE therefore rises at the 56th rising CLK edge after PD falls, 50.0 us to 50.9 us later at
-1.1 MHz, and the bridge is excited 5.5 us to 6.4 us after PD falls. The macro is verified at
-1.1 MHz only. The SAR takes 11 decisions with weights 512, 256, 128, 64, 64, 32, 16, 8, 4, 2 and
-1, so the raw code runs from 0 to 1087 and the repeated 64 corrects a wrong early decision. The
-controller returns
+1.1 MHz (50.55 us in the energy bench), and the bridge is excited 5.5 us to 6.4 us
+after PD falls. The macro is simulated at 1.1 MHz only. The SAR takes 11 decisions with weights
+512, 256, 128, 64, 64, 32, 16, 8, 4, 2 and 1, so the raw code runs from 0 to 1087 and the
+repeated 64 corrects a wrong early decision. The controller returns
 
 DATA = clamp(raw - 32 - (B_OS - 512), 0, 1023).
 
@@ -129,82 +153,129 @@ The offset of the comparator and the samplers is removed by the host:
 2. Write that DATA to B_OS.
 3. Set CAL low. From now on a balanced bridge reads 512.
 
-The offset is a voltage, while an LSB scales with MSEL and with the excitation. The host should
-therefore keep one B_OS for each MSEL it uses, and calibrate again when VH has moved by more than
-0.15 V since the last calibration. An offset of 32 LSB, the most the specification allows
-before trim, then moves by about 1.7 LSB at most. The offset range run (`make offset-range`),
-which calibrates at one MSEL and converts at another, has not measured a residual yet, so this
-rule rests on the arithmetic and not on a simulation.
+The offset is a voltage, while an LSB scales with MSEL and with the excitation. A B_OS found at
+one MSEL therefore does not hold at another, and the host must keep one B_OS for each MSEL it
+uses. The offset range run shows the size of the error (`make offset-range`, outside CI, in the
+working tree after commit 5a246ca, two mismatch samples at tt, schematic with the extracted V_DAC
+generator). Calibrated at MSEL 31 and converted at MSEL 12, a balanced bridge is left 2 and 18 LSB
+off, and calibrated at 12 and converted at 31 it is left 7 and 1 LSB off, against the 2 LSB
+allowed after trim. The first conversion after MSEL is lowered also reads 9 to 17 LSB above what
+the new range's own calibration predicts, probably because the unary cells that the lower MSEL
+leaves off X keep the charge of the previous conversion on their floating top plates. This has not
+been probed yet, so the host should discard the first conversion after lowering MSEL. The record
+is in "Offset across ranges", section Record.
+
+The host should also calibrate again when VH has moved by more than 0.15 V since the last
+calibration. An offset of 32 LSB, the most the specification allows before trim, then moves by
+about 1.7 LSB at most. This rule rests on the arithmetic and has not been simulated.
 
 ## Power-down
 
-PD high stops a conversion at once, without waiting for CLK. Every analog block is switched off,
-X and the comparator inputs are grounded and DONE is cleared, while DATA keeps the last result.
-The sampling pulse is gated by the sample cycle, so PD rising inside the pulse ends the
-excitation. In the powerdown bench, PD raised 80 ns into the pulse left VEX high for 84 ns in
-all (ff_hot, schematic with the V_DAC generator extracted). The current from VH in power-down is
-given in the results below. IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready in
-the first cycle, and the SoC must budget that current. The current from VDD in power-down has not
-been simulated. RST_N low clears DATA to 0.
+PD high stops a conversion at once, without waiting for CLK. Every analog block is switched off, X
+and the comparator inputs are grounded and DONE is cleared, while DATA keeps the last result. The
+sampling pulse is gated by the sample cycle, so PD rising inside the pulse ends the excitation. In
+the powerdown bench, PD raised 80 ns into the pulse left VEX high for 84.1 ns in all, and the
+current from VH with PD high is 7.32 nA (ff_hot, schematic with the extracted V_DAC generator,
+CI's run of commit c5e9604). IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready
+in the first cycle, and the SoC must budget that current. The current from VDD in power-down has
+not been simulated. RST_N low clears DATA to 0.
 
 ## Results
 
-The figures below come from `signoff run` of the lerbridgeadc and vdacgen configurations in a
-clean clone of commit 9148af7, taken from each run's report and table of values. A later run will
-replace them. Every bench simulates the analog blocks as hand-written transistors with estimated
-wire loads (the schematic). All benches except the pulse bench simulate the V_DAC generator from
-its drawn layout, extracted by Magic. None of these figures comes from the model. Where three
-figures are given they are for tt, ss_cold and ff_hot.
+Every figure below comes from CI's run of commit c5e9604, which is `.ci/run` in a clean clone
+running `signoff run` on the lerbridgeadc and vdacgen configurations. `make datasheet` collects
+them from each run's own printed figures and checks them against the run's table of values and
+its report. The sources are named as follows.
 
-| Row | Figure | Limit | Corners | Source | Run | Met |
-|---|---|---|---|---|---|---|
-| ramp_code_error | 8.1 LSB worst of 16 points | at most 16 | tt, MSEL 31 | schematic, V_DAC generator extracted | lerbridgeadc, 9148af7 | yes |
-| convert_code_error | 4 / 5 / 4 LSB | at most 16 | all, MSEL 31 | same | same | yes |
-| comparator_window | -0.0036 / -0.0044 / -0.0033 mV | at least 0 | all, worst of MSEL 12 and 31 | same | same | no |
-| comparator_window_msel20 | -0.0032 mV | at least 0 | ff_hot, MSEL 20 | same | same | no |
-| vdac_settle | 13.9 / 15.8 / 12.0 us | at most 50 | all, worst of MSEL 12 and 31 | same | same | yes |
-| ratiometric | 8 / 7 / 7 LSB | at most 4 (stretch goal 2) | all | same | same | no |
-| supply_ripple | 2 LSB / stopped / 1 LSB | at most 2 | all | same | same | no |
-| powerdown_current | 7.3 nA | at most 10 | ff_hot | same | same | yes |
-| raw_offset | 0 to 14 LSB in 8 samples | at most 32 | tt | same | same | yes |
-| trimmed_offset | 0 LSB in both samples | at most 2 | all | same | same | yes |
-| pulse_shortest | 46.9 / 49.6 / 45.7 ns | at most 60 | all, SPL_TRIM 0 | schematic | same | yes |
-| pulse_nominal | 168.9 ns | 153 to 187 | tt, SPL_TRIM 13 | schematic | same | yes |
-| pulse_longest | 467.1 / 462.7 / 416.8 ns | at least 240 | all, SPL_TRIM 15 | schematic | same | yes |
-| vdac_phase_margin | 70.8 / 73.0 / 68.9 degrees | at least 45 | all, worst of MSEL 12 and 31 | schematic, V_DAC generator extracted | same | yes |
-| dac_node_min | -5.8 / -6.3 / -8.2 mV | at least -100 | all, worst of MSEL 12 and 31 | same | same | yes |
-| vdac_ratio | 0.012 / 0.036 / 0.025 % | at most 0.5 | all, worst of MSEL 12 and 31 | same | same | yes |
-| vdacgen_settle | 14.0 / 15.9 / 11.9 us | at most 50 | all, worst of MSEL 12 and 31 | extracted, generator alone | vdacgen, 9148af7 | yes |
-| vdacgen_ratio | 0.056 / 0.020 / 0.018 % | at most 0.5 | all, worst of MSEL 12 and 31 | extracted, generator alone | same | yes |
-| energy | not measured yet | at most 2.5 nJ | tt | schematic, V_DAC generator extracted | lerbridgeadc, 9148af7 | no |
-| snr | not measured yet | at least 46 dB | all | model | same | no |
-| model_agreement | not measured yet | at most 2 LSB | tt, MSEL 31 | model against schematic | same | no |
-| logic and flow rows | not measured yet | | | | same | no |
+- Schematic: the analog blocks as hand-written transistors with estimated wire loads. Every bench
+  of this kind except the pulse bench simulates the V_DAC generator from its drawn layout,
+  extracted by Magic, and the table says so.
+- Extracted: the V_DAC generator alone, from its drawn layout.
+- Model: the real-number SystemVerilog model with the controller in Icarus, its capacitors, V_DAC
+  and comparator coupling taken from block runs of the schematic at the same corner, and its
+  noise from .noise estimates of the blocks (see Noise).
+- RTL and model, routed controller: the logic bench and the controller's place and route flow.
 
-The rows that are missed or not measured are listed as pending in signoff/pending, with these
-reasons:
+Where a row runs at several ramp points, ranges or samples, the figure is the worst of them at
+that corner, in the unit of the Limit column. Rows marked as own rows are the project's, beside
+those of the specification. In that run the lerbridgeadc configuration ended in SIGNOFF FAIL,
+because three rows with a stopped run (ramp_code_error, ratiometric and trimmed_offset) were not yet
+on the pending list. They now are, with reasons that start with 'tool:'. The vdacgen configuration
+ended in SIGNOFF PASS. Every planted fault is caught: the halved Miller capacitor
+(vdac_phase_margin down to 39.7 degrees), the flipped offset sign (10 failed checks in the logic
+bench), the bridge capacitor (snr down to 37.7 dB) and the wire over the divider node
+(vdacgen_ratio up to 0.93 %).
 
-- comparator_window and comparator_window_msel20. The comparator inputs dip 2 uV to 4 uV under ground for about 50 ps at
-  Connect, while the reset switch still holds them. Three fixes have been tried.
-- ratiometric. The sampled input and V_DAC are ratiometric within 0.08 %, but the comparator's
-  kickback onto its floating inputs in the last three decisions moves the code by up to 8 LSB
-  between the two excitations.
-- supply_ripple. The ss_cold run stops on a time reversal in the Icarus shim of d_cosim in the
-  second conversion. The tt and ff_hot figures above are from the bench's printed output of those
-  runs, because signoff records no value for a row in which one run gave none. At ff_hot the VH
-  edge fell 19 ns before the samplers opened, against the 8 ns that the bench aims for, so that
-  figure is from a milder case than intended.
-- energy. The energy bench, with the synthesised controller as kit transistors, stops with a time
-  step too small at the decap node at 5.7 us.
-- snr and model_agreement. The real-number model and its noise estimates are not built yet.
-- logic and flow rows. The self-checking bench around the model and the controller's place and
-  route script were not built at commit 9148af7.
+| Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |
+|---|---|---|---|---|---|---|---|---|
+| ramp_code_error | 4.087 | | | at most 16 LSB | 16 ramp points | schematic, V_DAC generator extracted | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
+| convert_code_error | 2 | 3 | 2 | at most 16 LSB | MSEL 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| comparator_window | 0.000059 | 0.00017 | -0.00066 | at least 0 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
+| vdac_settle | 34.86 | 34.88 | 34.84 | at most 50 us | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| energy | 1.075 | | | at most 2.5 nJ | MSEL 31 | schematic, V_DAC generator extracted | energy, lerbridgeadc | yes |
+| ratiometric | 1 | stopped | 1 | at most 4 LSB | | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | no, 1 of 3 runs stopped |
+| ratiometric_stretch | 1 | stopped | 1 | at most 2 LSB | | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | missed (stretch goal), 1 of 3 runs stopped |
+| supply_ripple | 1 | stopped | 0 | at most 2 LSB | | schematic, V_DAC generator extracted | ripple, lerbridgeadc | no, 1 of 3 runs stopped |
+| powerdown_current | | | 7.322 | at most 10 nA | | schematic, V_DAC generator extracted | powerdown, lerbridgeadc | yes |
+| raw_offset | 11 | | | at most 32 LSB | 8 samples | schematic, V_DAC generator extracted | offset, lerbridgeadc | yes |
+| trimmed_offset | 0 | 0 | 0 | at most 2 LSB | 2 samples | schematic, V_DAC generator extracted | trim, lerbridgeadc | no, 1 of 6 runs stopped |
+| snr | 52.84 | 53.68 | 52.26 | at least 46 dB | | model | model, lerbridgeadc | yes |
+| snr_osr4 | 58.55 | 59.46 | 58.15 | at least 52 dB | | model | model, lerbridgeadc | met (stretch goal) |
+| model_agreement | 3 | | | at most 2 LSB | 16 ramp points | model and schematic | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
+| pulse_shortest | 47.03 | 49.95 | 45.57 | at most 60 ns | SPL_TRIM 0 | schematic | pulse, lerbridgeadc | yes |
+| pulse_longest | 467.7 | 463.7 | 417 | at least 240 ns | SPL_TRIM 15 | schematic | pulse, lerbridgeadc | yes |
+| pulse_nominal | 169.3 | | | 153 to 187 ns | SPL_TRIM 13 | schematic | pulse, lerbridgeadc | yes |
+| vdac_phase_margin | 70.84 | 72.99 | 68.94 | at least 45 deg | MSEL 12 and 31 | schematic, V_DAC generator extracted | stability, lerbridgeadc | yes |
+| logic_bench | 0 | | | at most 0 checks | | RTL and model | logic, lerbridgeadc | yes |
+| logic_reset | 0 | | | at most 0 outputs | | RTL and model | logic, lerbridgeadc | yes |
+| setup_slack_slow | 86.75 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
+| hold_slack_slow | 0.4667 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
+| setup_slack_fast | 89.18 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
+| hold_slack_fast | 0.1938 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
+| route_violations | 0 | | | at most 0 violations | | routed controller | flow, lerbridgeadc | yes |
+| antenna_violations | 0 | | | at most 0 violations | | routed controller | flow, lerbridgeadc | yes |
+| dac_node_min (own row) | -5.854 | -6.294 | -8.264 | at least -100 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| vdac_ratio (own row) | 0.135 | 0.1553 | 0.1637 | at most 0.5 % | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| comparator_window_msel20 (own row) | | | -0.00061 | at least 0 mV | MSEL 20 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
+| vdacgen_settle | 13.94 | 15.85 | 11.88 | at most 50 us | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
+| vdacgen_ratio (own row) | 0.05409 | 0.02092 | 0.01593 | at most 0.5 % | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
+
+The rows not met, with the reason for each:
+
+- ramp_code_error, model_agreement. Ramp point 1 stopped at 9.48 us on "timestep too small",
+  where the one-shot's ramp reaches its threshold ("Design notes", section Runs that stop). Its
+  deck rerun with a 50 ns step limit reads 84, 2.8 LSB from nominal. The other 15 points meet
+  ramp_code_error, but the model misses the transistors by 3 LSB at both
+  ends of the ramp, because its comparator coupling from the block run (0.57 mV of kick) is
+  larger than in the conversion (0.23 mV) for a reason not found yet ("Design notes", section
+  Model against the transistors).
+- comparator_window, comparator_window_msel20. At ff_hot, Z dips 0.6 uV under ground at Connect
+  while the closed reset holds it, when the zrst buffer switches. Three attempts and the Z load
+  capacitors are recorded in "Design notes", section Accuracy repairs of the first whole circuit.
+- ratiometric, ratiometric_stretch. The ss_cold run stopped at 49.8 us on "timestep too small".
+  tt and ff_hot read 1 LSB, and the ss_cold deck rerun with a 50 ns step limit reads 3 LSB, which
+  meets the limit of 4 but not the stretch goal of 2.
+- supply_ripple. The ss_cold run went to the end but printed a time reversal in the Icarus shim
+  of d_cosim at 112.5 us, so it is read as failed. Its waveforms read 3 LSB, from the ripple on
+  VH, for a cause not found yet ("Design notes", section Runs that stop).
+- trimmed_offset. Sample 2 at ss_cold stopped at 69.5 us on "timestep too small" at the decap
+  node. The five other runs read 0 LSB, and that deck rerun with a 25 ns step limit reads 0 LSB
+  as well.
+
+The offset across ranges is a further open item of the project, outside the limits file (see
+Calibration).
 
 ## Energy
 
-The energy per conversion has not been measured, because the energy bench stops (see above). The
-specification's limit is 2.5 nJ at tt, 3.3 V and 27 C, bridge included. The design estimate,
-which no simulation has checked yet, splits as follows:
+The energy bench converts 1.03 % at MSEL 31 and tt with the whole converter, the synthesised
+controller included as kit transistors, and integrates the power into the VH and VDD pins from PD
+falling to DONE rising. It reads 1.075 nJ a conversion (code 766, CI's run of commit c5e9604,
+schematic with the extracted V_DAC generator), against the limit of 2.5 nJ. The bench's IBIAS
+mirror sits on VDD, so the 100 nA bias and the mirror's own reference branch are included, about
+0.01 nJ of it.
+
+The split below is the design estimate, not a measurement. It adds up to 1.69 nJ, more than the
+bench measures, so at least one of its parts is pessimistic, and no simulation has said which.
 
 | Part | Estimate |
 |---|---|
@@ -219,36 +290,64 @@ which no simulation has checked yet, splits as follows:
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
-this clocked converter can only be estimated from .noise analyses of its blocks, which the
-real-number model will use to give the SNR. Neither the model nor those estimates are built yet,
-so no noise figure is given here. The design budget is 163 uV rms referred to the input, mostly
-from the comparator (150 uV), which would give 48.8 dB for a full-scale sine at tt.
+this clocked converter is estimated block by block. The model bench runs a .noise analysis of
+each block at its operating point in the phase that matters and hands the result to the model as
+a Gaussian source, drawn once a sample or once a decision. Every figure in this table is such an
+estimate from .noise, in uV rms at the node named (model bench, CI's run of commit c5e9604).
+
+| Block | Node | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| input sampler | each Y | 33.4 | 28.2 | 38.2 |
+| excitation sampler | EXS | 31.9 | 26.9 | 36.7 |
+| DAC purge | each X at MSEL 31 | 17.5 | 14.8 | 20.2 |
+| V_DAC buffer | V_DAC | 146.5 | 127.8 | 163.8 |
+| comparator | Z, over its integration window | 68.0 | 50.3 | 81.1 |
+| comparator preamplifier | comparator input | 67.4 | 49.9 | 80.5 |
+| comparator latch | comparator input | 8.5 | 6.4 | 10.5 |
+
+The model then converts a sine of 13 cycles in 1024 conversions at 500 LSB amplitude (0.2 dB
+below full scale) at MSEL 31, and the SNR counts everything but DC and the sine itself as noise,
+harmonics included. At OSR 4 it sums each group of four conversions.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNR at OSR 1 (dB) | 52.8 | 53.7 | 52.3 |
+| SNR at OSR 4 (dB) | 58.5 | 59.5 | 58.1 |
+| noise and distortion at OSR 1 (LSB rms) | 0.81 | 0.73 | 0.86 |
+
+Both meet their limits at every corner (see Results). The noise and distortion line follows from
+the SNR and the sine's 354 LSB rms, and includes the 0.29 LSB rms of quantisation. The comparator
+dominates. One LSB at MSEL 31 and tt is 128 uV at the input and, by our arithmetic from the
+model's capacitors, about 94 uV at Z, so its 68 uV is about 0.7 LSB rms. These figures are only as
+good as the .noise estimates behind them, and no transistor run has measured noise.
 
 ## Area
 
 The V_DAC generator is the drawn core. It measures 190.8 um by 300.3 um (57,302 um2), passes the
-kit's KLayout DRC with no error and matches its schematic in netgen (vdacgen run of commit
-9148af7). The density and antenna rules were not run on it. The other blocks are not drawn yet,
-so their area is an estimate. `make datasheet` sums the device area of each block from its
-netlist (capacitor and resistor plate area, and the gate, source and drain area of each
-transistor) and scales it by 2.04, the ratio of the drawn generator's area to its own summed
-device area. The generator is mostly MIM capacitors, so for blocks that are mostly transistors,
-such as the 81 level shifters and the comparator, this estimate is probably low.
+kit's KLayout DRC with no error and matches its schematic in LVS, 51 devices and 11 ports
+(vdacgen, CI's run of commit c5e9604). The density and antenna rules were not run on it. The other
+analog blocks are not drawn yet, so their area is an estimate. `make datasheet` sums the device
+area of each block from its netlist (capacitor and resistor plate area, and the gate, source and
+drain area of each transistor) and scales it by 2.04, the ratio of the drawn generator's area to
+its own summed device area. The generator is mostly MIM capacitors, so for blocks that are mostly
+transistors, such as the 81 level shifters and the comparator, this estimate is probably low.
 
 | Cell | Instances | Device area (um2) | Area (um2) | Basis |
 |---|---|---|---|---|
 | bdc_vdacgen | 1 | 28,054 | 57,302 | drawn |
 | bdc_cdac | 2 | 18,573 | 37,936 | estimate |
-| bdc_sampler | 1 | 5,605 | 11,448 | estimate |
+| bdc_sampler | 1 | 6,936 | 14,167 | estimate |
 | bdc_oneshot | 1 | 979 | 1,999 | estimate |
 | bdc_bias | 1 | 757 | 1,545 | estimate |
 | bdc_comparator | 1 | 725 | 1,481 | estimate |
 | bdc_levelshift | 81 | 701 | 1,432 | estimate |
 | sg13g2_buf_1 | 8 | 58 | 58 | standard cell |
-| total | | 55,451 | 113,201 | |
+| bdc_ctrl | 1 | | 36,218 | placed and routed |
+| total | | | 152,138 | |
 
-The total of about 0.11 mm2 leaves out the controller, whose placed area will come from its place
-and route flow, and the wiring between blocks.
+The controller's figure is its own routed block, 190.31 um square, from the router's log in
+the flow bench (CI's run of commit c5e9604). Its standard cells take 10,681 um2 of it, 48 % of
+the core. The total of about 0.15 mm2 leaves out the wiring between the blocks.
 
 The drawn generator, from `make layout`:
 
@@ -256,15 +355,26 @@ The drawn generator, from `make layout`:
 
 ## Plots
 
-Both plots are made by `make datasheet` (scripts/datasheet_plots.py) from the same run of commit
-9148af7, and each names its run and source in its bottom line. The ramp plot shows the 16-point
-input ramp at MSEL 31 and tt, with each code against the nominal code and its error. The error
-is mostly a gain error of about -1.5 %, from 7 LSB above nominal at -2 % to 8 LSB below it at
-+2 %. The model's error will be drawn beside it once the ramp run prints it.
+Every plot is made by `make datasheet` from CI's run of commit c5e9604, and each names its run
+and source in its bottom line.
+
+The ramp plot shows the 16-point input ramp at MSEL 31 and tt, each transistor and model code
+against the nominal code for a range of 2.06 % and its error. Point 1 (-1.73 %) is missing,
+because its transistor run stopped. The transistors have a gain error of about -0.7 %, from
+3.1 LSB above nominal at -2 % to 4.1 LSB below it at +2 %. The model reads further out at both
+ends, 6.1 LSB above and 7.1 LSB below, so its gain is about 0.6 % lower than the transistors'
+and it misses them by 3 LSB at -2 % and +2 %.
 
 ![Ramp transfer and code error](datasheet_ramp.png)
 
-The pulse bench measures the sampling pulse at SPL_TRIM 0, 13 and 15 at each corner. The plot
-shows those points with the specification's limits.
+The spectrum plot shows the model's 1024 codes of the full-scale sine at tt and OSR 1, each bin
+against a full-scale sine. The floor is flat at about 82 dB below full scale a bin, and the
+harmonics sit in it (the third is 78.6 dB down and the fourth 75.1 dB), so noise and not
+distortion sets the SNR.
+
+![Model spectrum of the full-scale sine](datasheet_spectrum.png)
+
+The pulse bench measures the sampling pulse at SPL_TRIM 0, 13 and 15 at each corner (schematic).
+The plot shows those points with the specification's limits.
 
 ![Sampling pulse against trim code](datasheet_pulse.png)

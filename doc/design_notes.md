@@ -172,8 +172,9 @@ generator in the third):
 
 What was left is supply and gate coupling onto a node that a closed switch holds at ground. The
 1 pF load on each Z that cured the comparator's kickback (below) also takes this coupling down
-seven times, and the window at tt, MSEL 31 now reads +0.1 uV at its lowest, with the reset still
-closed at Connect.
+seven times. In CI's run of commit c5e9604 the window reads +0.06 uV to +0.28 uV at its lowest at
+tt and ss_cold, but -0.58 uV to -0.66 uV at ff_hot at every range, with the reset still closed at
+Connect, so the row stays pending.
 
 ## Controller layout
 
@@ -219,7 +220,8 @@ edges stalled the solver. Three breakpoint sources mark the moment the clock buf
 every cycle (and the RST_N and PD edges), so no step straddles it. And the deck takes the trtol of
 3 and the 100 ns step limit of the d_cosim decks. The run then went to the end and read 1.05 nJ
 with code 766, the same code as the d_cosim conversion (clean-clone run of `.ci/run` on commit
-5a246ca with these changes). It took about 78 CPU minutes, so it sets the wall time of CI.
+5a246ca with these changes), and 1.07 nJ in CI's run of commit c5e9604, after the one-shot's
+wire load. It takes about 78 CPU minutes, so it sets the wall time of CI.
 
 **Offset sample 3 stopped at 48.9 us** in the bit cycles in CI's run of commit 5619226. In the
 full run of commit 34fec51 all eight samples ran to the end (0 to 14 LSB). The shorted inputs
@@ -227,39 +229,58 @@ leave the comparator's final latch near balance, where gear takes nanosecond ste
 iterate there is still possible at trtol 3; an explicit trtol of 1 in the offset deck is the
 candidate fix, not yet run on all samples.
 
-**Four conversions stopped on "timestep too small"** in a clean-clone run of `.ci/run` on commit
-5a246ca: convert at tt and MSEL 12 at 9.477 us and offset sample 8 at 9.495 us, both where the
-one-shot's ramp reaches the threshold inverter and the snap PMOS closes the loop, and ramp points
-4 and 8 at 47.08 us and 53.45 us, inside bit decisions. Every one ended at a 1.25e-19 s step.
-ngspice's OSDI load routine evaluates a compiled device at the last Newton iterate, and after a
-rejected step the retry starts from the iterate that failed. The kit's PSP model has no limiting,
-so once a step across a regeneration sends the iterate away, every shorter step fails as well.
-itl4 = 100 and gmin = 1e-11 stopped at the same instant. A 50 ns or 25 ns step limit ran past it,
-and so did a 2 fF wire load on the one-shot's running node, which had none. With that capacitor
-all four runs went to the end at the 100 ns limit, with the pulse 0.4 ns longer at tt (169.3 ns).
-For the decision stops the capacitor only changes the sequence of steps, so any conversion can
-still stop this way. A stopped run fails its rows, and signoff/pending then names it with a reason
-that starts with 'tool:'.
+**Conversions stop on "timestep too small"** a few times in every full run. In a clean-clone run
+of `.ci/run` on commit 5a246ca four stopped: convert at tt and MSEL 12 at 9.477 us and offset
+sample 8 at 9.495 us, both where the one-shot's ramp reaches the threshold inverter and the snap
+PMOS closes the loop, and ramp points 4 and 8 at 47.08 us and 53.45 us, inside bit decisions.
+Every one ended at a 1.25e-19 s step. ngspice's OSDI load routine evaluates a compiled device at
+the last Newton iterate, and after a rejected step the retry starts from the iterate that failed.
+The kit's PSP model has no limiting, so once a step across a regeneration sends the iterate away,
+every shorter step fails as well. itl4 = 100 and gmin = 1e-11 stopped at the same instant. A 50 ns
+or 25 ns step limit ran past it, and so did a 2 fF wire load on the one-shot's running node, which
+had none. With that capacitor all four runs went to the end at the 100 ns limit, with the pulse
+0.4 ns longer at tt (169.3 ns).
+
+The capacitor only changed the sequence of steps. CI's run of commit c5e9604, which has it, stopped
+in three other places: ramp point 1 at 9.483 us and trim at ss_cold, sample 2, at 69.47 us, both
+in a one-shot snap, and ratiometric at ss_cold at 49.84 us in a bit decision. The 9148af7 run at a
+25 ns limit had no such stop, the 5619226 run at 25 ns had one, so a shorter limit lowers the rate
+without ending it, at about a fifth more CPU time. We keep 100 ns, list each stopped row in
+signoff/pending with a reason that starts with 'tool:', and rerun the stopped deck with a shorter
+limit as a stand-in, from the run folder of that CI run:
+
+| Stopped run | Stand-in | Result | CPU |
+|---|---|---|---|
+| ramp point 1, tt | same deck, 50 ns limit | code 84, 2.8 LSB from nominal | 5.2 min |
+| ratiometric, ss_cold | same deck, 50 ns limit | 980 and 983, a shift of 3 LSB | 10.6 min |
+| trim, ss_cold, sample 2 | same deck, 50 ns limit | stopped at 48.93 us, in the first conversion's bits | |
+| trim, ss_cold, sample 2 | same deck, 25 ns limit | 509, then 512 with B_OS written, 0 LSB | 9.7 min |
 
 **Ripple at ss_cold stopped on "time reversal in Icarus Shim VPI"** in CI's runs of commits
 5619226 and 9148af7. The run itself went to the end: ngspice's d_cosim shim prints this error when
 the analog side rejects a step after the digital side has already moved on, here by 0.14 ns at
 67.5 us and again at 107.5 us, and the sign-off reads any ngspice error as a failed run. The
-reversal depends on the exact time steps. With the 100 ns step limit and the Z load capacitors no
-run of the ripple bench printed it, at any corner, but nothing in the deck rules it out.
+reversal depends on the exact time steps. In CI's run of commit c5e9604 it came again, at
+112.5 us at ss_cold, and that run also went to the end.
 
 **Ripple at ss_cold reads 3 LSB** (limit 2) once it runs to the end (ripple bench, schematic with
-the extracted V_DAC generator, runs in the working tree after the Z load capacitors). The clean
-conversion reads 765 and the rippled one 768, with a VH edge 8.7 ns before the samplers open.
-With the ripple on VH alone the rippled code is again 768 (edge 6.8 ns before), and on VDD alone
-766, so VH carries it. Two attempts are recorded so far:
+the extracted V_DAC generator, CI's run of commit c5e9604, read from its waveforms). The clean
+conversion reads 765 and the rippled one 768, with a VH edge 9.6 ns before the samplers open.
+With the ripple on VH alone the rippled code is again 768 (edge 6.8 ns before, working-tree run),
+and on VDD alone 766, so VH carries it. Two attempts are recorded so far:
 
 1. CI's runs of 5619226 and 9148af7: no figure, the run was read as failed (above).
-2. The Z load capacitors of the kickback repair: 3 LSB at ss_cold, 1 LSB at ff_hot.
+2. The Z load capacitors of the kickback repair: 3 LSB at ss_cold, 1 LSB at tt, 0 at ff_hot.
 
 A 50 mV VH step 7 ns before the samplers open would need the input and C_EXS paths to differ by
 about a factor of two in time constant to give 0.4 % of code, and the block runs put them within
 1.16 at ss_cold. The cause is not found yet, and the row stays pending.
+
+At tt and ff_hot the bench misses its aim: the edge it places 8 ns before the predicted opening
+moves the opening itself. VDD steps by 50 mV there, the one-shot's threshold follows VDD, and the
+second pulse ends 13 to 14 ns before the first one did, so the edge falls just after the samplers
+open and the bench prints the edge before it (494 ns). Only ss_cold, where the pulse moved less,
+has the edge where the bench means it to be.
 
 ## Comparator kickback on Z
 
