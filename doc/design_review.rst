@@ -143,16 +143,19 @@ circuit was then read the same way, decision by decision from its waveforms, whi
      - The gate-level energy run stopped at 6.14 us with a time step too small at the decap, so
        the energy row was not judged.
      - high
-     - Not fixed yet: a gear step across the flip-flops' clock edges reaches a NaN iterate at
-       trtol 7; trtol 1 is the candidate (design notes, runs that stop).
-     - Row ``energy``.
+     - A buf_16 on every net into CLK or RESET_B, breakpoints where the clock buffer switches,
+       and the trtol of 3 of the d_cosim decks. The run goes to the end (design notes, runs that
+       stop).
+     - Row ``energy`` (1.07 nJ at tt in CI's run of commit c5e9604).
    * - L5
      - Offset sample 3 stopped at 48.9 us, and ripple at ss_cold stopped on a time reversal in
        the Icarus shim of d_cosim.
      - medium
-     - Offset runs to the end in all eight samples after the repairs; the ripple stop at ss_cold
-       is not fixed yet (design notes, runs that stop).
-     - Rows ``raw_offset`` and ``supply_ripple`` running to the end.
+     - Not fixed. ngspice retries a rejected step from the Newton iterate that failed, and the
+       kit's PSP devices have no limiting, so a few conversions of every full run stop. Each
+       stopped row is pending with a reason that starts with 'tool:', and a rerun of its deck
+       with a shorter step limit stands in (design notes, runs that stop).
+     - Every conversion row; signoff/pending names the runs that stopped.
    * - L6
      - ff_hot, mismatch sample 1: the calibration conversion and the balanced conversion after
        it differed by 8 LSB.
