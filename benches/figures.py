@@ -225,9 +225,9 @@ def offset(folder):
 ENERGY_NEEDS = TWO_NEEDS + ["pd", "power"]
 
 
-def energy(folder):
-    """Energy into VH and VDD from PD falling to DONE rising."""
-    waves = load(os.path.join(folder, "energy.txt"), ENERGY_NEEDS)
+def energy(folder, name="energy.txt"):
+    """Energy of the metered supplies from PD falling to DONE rising."""
+    waves = load(os.path.join(folder, name), ENERGY_NEEDS)
     start = first_edge(waves, "pd", logic_level(waves), rising=False)
     code, end = conversion_code(waves, after=start)
     time = waves["time"]
@@ -266,7 +266,7 @@ def vdacgen(folder):
             "vdac_ratio_error_pct": abs(ratio / DIVIDER_RATIO - 1) * 100}
 
 
-BENCHES = {"energy": energy, "vdacgen": vdacgen, "convert": convert, "ratiometric": ratiometric, "ripple": ripple,
+BENCHES = {"vdacgen": vdacgen, "convert": convert, "ratiometric": ratiometric, "ripple": ripple,
            "trim": trim, "offset": offset}
 
 

@@ -4,20 +4,17 @@ real-number model at the same point with its capacitors and V_DAC from this run'
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import figures  # noqa: E402
 from model import blocks, conversions, parameters  # noqa: E402
 from model.netlist import NetlistError  # noqa: E402
 
 POINTS = 16
 LOWEST, HIGHEST = -0.020, 0.020
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
 
 
 def step_of(text):
@@ -33,38 +30,15 @@ def imbalance_of(step):
     return LOWEST + step * (HIGHEST - LOWEST) / (POINTS - 1)
 
 
-def inline(root, text):
-    """The project's own includes written in place, with $ROOT resolved, as signoff does for decks."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == ".include" and words[1].startswith("$ROOT/"):
-            lines.append(inline(root, (root / words[1][len("$ROOT/"):]).read_text()))
-        else:
-            lines.append(line.replace("$ROOT", str(root)))
-    return "\n".join(lines)
-
-
 def deck(root, header, netlist, imbalance):
     text = (root / "benches" / "convert.sp").read_text()
     title, body = text.split("\n", 1)
     body, count = re.subn(r"^\.param imbalance=.*$", f".param imbalance={imbalance:.6g}", body, flags=re.M)
     if count != 1:
         raise SystemExit("ramp: the convert deck has no single imbalance line")
-    body = inline(root, body)
+    body = decks.inline(root, body)
     return "\n".join([f"{title}, ramp point", f".include {header}", f".include {netlist}",
                       ".param msel=31", body])
-
-
-def localise(text, folder):
-    """ngspice folds the deck to lower case, paths included, so every compiled controller the
-    deck names is copied into the run folder under a lower-case name."""
-    def copy(match):
-        source = Path(match.group(1))
-        target = folder / source.name.lower()
-        shutil.copyfile(source, target)
-        return f'sim_args=["./{target.name}"]'
-    return re.sub(r'sim_args=\["([^"]+)"\]', copy, text)
 
 
 def model_code(folder, header, netlist, imbalance):
@@ -82,18 +56,9 @@ def main():
     imbalance = imbalance_of(step)
 
     try:
-        model = model_code(folder, header, netlist, imbalance)
-    except (blocks.SimulationError, conversions.ModelError, NetlistError) as error:
-        print(f"ramp: model: {error}", file=sys.stderr)
-        return 1
-
-    path = folder / "ramp.sp"
-    text = deck(root, header, netlist, imbalance)
-    path.write_text(localise(text, folder))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "ramp.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or FAILED.search(run.stdout + run.stderr):
-        print(f"ramp: ngspice failed, see {folder / 'ramp.log'}", file=sys.stderr)
+        decks.simulate(folder, "ramp", deck(root, header, netlist, imbalance))
+    except decks.DeckError as error:
+        print(f"ramp: {error}", file=sys.stderr)
         return 1
     try:
         found = figures.convert(str(folder))
@@ -103,7 +68,14 @@ def main():
     print(f"imbalance_pct = {imbalance * 100:.6g}")
     print(f"code = {found['code']}")
     print(f"nominal_code = {figures.nominal_code(imbalance):.6g}")
-    print(f"code_error_lsb = {found['code_error_lsb']:.6g}")
+    print(f"code_error_lsb = {found['code_error_lsb']:.6g}", flush=True)
+
+    # The transistor figures above stand even when the model's block runs fail.
+    try:
+        model = model_code(folder, header, netlist, imbalance)
+    except (blocks.SimulationError, conversions.ModelError, NetlistError) as error:
+        print(f"ramp: model: {error}", file=sys.stderr)
+        return 1
     print(f"model_code = {model}")
     print(f"model_error_lsb = {abs(model - found['code'])}")
     return 0

@@ -169,6 +169,8 @@ module bdc_ctrl (
 
     // analog controls, registered for the cycle they apply to
     logic bits_en;
+    logic sel_en;
+    logic m_en;
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
@@ -182,8 +184,8 @@ module bdc_ctrl (
             conn    <= 1'b0;
             cal_sw  <= 1'b0;
             bits_en <= 1'b0;
-            sel     <= '0;
-            m       <= '0;
+            sel_en  <= 1'b0;
+            m_en    <= 1'b0;
             bits    <= '0;
         end else begin
             bias_en <= spans(WakeStart, BitsEnd);
@@ -196,12 +198,17 @@ module bdc_ctrl (
             conn    <= spans(BitsStart, BitsEnd);
             cal_sw  <= cal_q && spans(WakeStart, DoneCycle);
             bits_en <= spans(BitsStart, BitsEnd);
-            sel     <= spans(WakeStart, GroundCycle) ? thermometer(range_q) : '0;
-            m       <= spans(LiftCycle, GroundCycle) ? thermometer(lifted(range_q)) : '0;
+            sel_en  <= spans(WakeStart, GroundCycle);
+            m_en    <= spans(LiftCycle, GroundCycle);
             bits    <= spans(WakeStart, LiftCycle - 1) ? PurgeCode
                      : !spans(LiftCycle, GroundCycle) ? '0
                      : (cycle_next <= BitsStart) ? StartCode : trial_next;
         end
+
+    // Range and lift lines gated by one register each. range_q only loads while the converter
+    // waits with both enables low, so these outputs switch only with their enable.
+    assign sel = sel_en ? thermometer(range_q) : '0;
+    assign m   = m_en ? thermometer(lifted(range_q)) : '0;
 
     // comparator evaluates in the low half of each bit cycle and is reset at the
     // rising edge that samples its latched decision

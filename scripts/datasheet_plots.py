@@ -882,9 +882,10 @@ def print_model(models):
 
 
 def energy_of(run):
-    path = run / "spec" / "energy" / "tt_msel_31" / "post.log"
+    path = run / "spec" / "energy" / "tt_msel_31" / "command.log"
     text = read_text(path)
-    return {name: printed(text, name, path) for name in ("energy_nj", "code", "conversion_us")}
+    return {name: printed(text, name, path) for name in
+            ("energy_nj", "energy_analog_nj", "energy_controller_nj", "code", "conversion_us")}
 
 
 def main(arguments=None):
@@ -930,7 +931,8 @@ def main(arguments=None):
     print()
     print_model(models)
     print()
-    print(f"energy {energy['energy_nj']:.4g} nJ, code {energy['code']:.0f}, "
+    print(f"energy {energy['energy_nj']:.4g} nJ ({energy['energy_analog_nj']:.4g} nJ analog, "
+          f"{energy['energy_controller_nj']:.4g} nJ controller), code {energy['code']:.0f}, "
           f"{energy['conversion_us']:.2f} us from PD falling to DONE")
     print()
     print("| Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |")

@@ -297,7 +297,7 @@ def test_stopped_run_is_counted(run, configurations):
                       "vz_margin"), "no vz_margin_mv printed"),
     (lambda run: edit(run / "spec" / "convert" / "tt_msel_12" / "post.log", "0.0002", "nan"),
      "not finite"),
-    (lambda run: edit(run / "spec" / "energy" / "tt_msel_31" / "post.log", "1.0547", "1.547"),
+    (lambda run: edit(run / "spec" / "energy" / "tt_msel_31" / "command.log", "1.0547", "1.547"),
      "in the report"),
 ])
 def test_garbled_row_fails(run, configurations, change, message):
@@ -333,7 +333,7 @@ def test_plots_written(run, tmp_path, capsys, configurations):
     printed = capsys.readouterr().out
     assert f"signoff run in {run}" in printed
     assert "| snr | 47.26 | 46.19 | 48.03 | at least 46 dB |" in printed
-    assert "energy 1.055 nJ" in printed
+    assert "energy 1.055 nJ (0.9015 nJ analog, 0.1532 nJ controller)" in printed
 
 
 @pytest.mark.parametrize("remove", ["report.json", "spec/values.csv", "spec/pulse/tt/run.log",

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import decks  # noqa: E402
 import figures  # noqa: E402
 import ramp  # noqa: E402
 
@@ -261,6 +262,6 @@ def test_ramp_copies_the_controller_under_a_lower_case_name(tmp_path):
     (build / "Ctrl.vvp").write_text("compiled")
     run = tmp_path / "run"
     run.mkdir()
-    text = ramp.localise(f'.model m d_cosim simulation="ivlng" sim_args=["{build}/Ctrl.vvp"]', run)
+    text = decks.localise(f'.model m d_cosim simulation="ivlng" sim_args=["{build}/Ctrl.vvp"]', run)
     assert 'sim_args=["./ctrl.vvp"]' in text
     assert (run / "ctrl.vvp").read_text() == "compiled"

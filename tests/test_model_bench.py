@@ -250,3 +250,18 @@ def test_decision_window_with_swapped_edges_fails():
     columns, clock = decision(latch_falls=70e-9, trip=60e-9)
     with pytest.raises(blocks.SimulationError):
         blocks.decision_window(columns, 1.2, clock)
+
+
+# comparator state
+
+def test_comparator_state_takes_the_last_row():
+    columns = {"time": np.array([0.0, 1e-9, 2e-9]), "v(xcmp.tail)": np.array([0.09, 0.2, 0.333]),
+               "v(xcmp.win_p)": np.full(3, 1.2)}
+    assert blocks.comparator_state(columns, ["tail", "win_p"]) == ".ic v(xcmp.tail)=0.333 v(xcmp.win_p)=1.2"
+
+
+@pytest.mark.parametrize("nodes", [[], ["tail", "tail_a"]])
+def test_comparator_state_needs_every_node(nodes):
+    columns = {"time": np.array([0.0, 1e-9, 2e-9]), "v(xcmp.tail)": np.array([0.09, 0.2, 0.333])}
+    with pytest.raises(blocks.SimulationError):
+        blocks.comparator_state(columns, nodes)

@@ -335,7 +335,7 @@ def lumped_load(read):
 def generator(runner, conditions):
     """The generator alone on its lumped load, with the board's battery, decap and bridge, from
     the sampling pulse to the first decision. Returns VEX when the samplers open, EXS after the
-    join and V_DAC at the first decision."""
+    join, and V_DAC and VH at the first decision."""
     cellset = conditions.read["cells"]
     load = lumped_load(conditions.read)
     start = WAKE + 4.25 * PERIOD
@@ -383,10 +383,10 @@ def generator(runner, conditions):
         f"cload vdac 0 {load:.6g}"]
     control = "\n".join([f"tran 10n {decision + 100e-9:.6g} 0 25n uic",
                          "let exs = v(xgen.exs)", "let vexc = v(vex)", "let rail = v(vdac)", "let pulse = v(spl)",
-                         "let held = v(xsampler.yp) - v(xsampler.yn)",
-                         "wrdata generator.txt pulse vexc exs rail held"])
+                         "let held = v(xsampler.yp) - v(xsampler.yn)", "let supply = v(vh)",
+                         "wrdata generator.txt pulse vexc exs rail held supply"])
     runner.run("generator", "\n".join(body), control)
-    columns = table(runner.folder / "generator.txt", ["time", "pulse", "vexc", "exs", "rail", "held"])
+    columns = table(runner.folder / "generator.txt", ["time", "pulse", "vexc", "exs", "rail", "held", "supply"])
     time = columns["time"]
     high = columns["pulse"] > vdd / 2
     falls = np.nonzero(high[:-1] & ~high[1:])[0]
@@ -395,7 +395,8 @@ def generator(runner, conditions):
     opened = time[falls[0] + 1]
     found = {"vex": float(np.interp(opened, time, columns["vexc"])),
              "exs": float(np.interp(decision, time, columns["exs"])),
-             "vdac": float(np.interp(decision, time, columns["rail"])), "load": load}
+             "vdac": float(np.interp(decision, time, columns["rail"])),
+             "vh": float(np.interp(decision, time, columns["supply"])), "load": load}
     found["sample_gain"] = float(np.interp(decision, time, columns["held"])) / (IMBALANCE * found["vex"])
     if found["vex"] <= 0:
         raise SimulationError(f"VEX is {found['vex']:.4g} V when the samplers open")
@@ -508,34 +509,76 @@ def comparator_window(runner, conditions):
     return decision_window(table(runner.folder / "comparator.txt", ["time", *COMPARATOR_NODES]), vdd, clock)
 
 
-def comparator_threshold(runner, conditions, x_level, z_level, x_difference):
+def comparator_state(columns, nodes):
+    """An .ic line that starts the comparator's internal nodes where a run left them, from the
+    last row of that run's table."""
+    missing = [node for node in nodes if f"v(xcmp.{node})" not in columns]
+    if not nodes or missing:
+        raise SimulationError(f"no comparator node {', '.join(missing)} in the previous decision's table")
+    return ".ic " + " ".join(f"v(xcmp.{node})={columns[f'v(xcmp.{node})'][-1]:.6g}" for node in nodes)
+
+
+def comparator_threshold(runner, conditions, levels):
     """Z_P - Z_N at which the comparator's decision turns, with Z on the sampler's C_S and Y
-    joined to X nodes held X_P - X_N apart. Each try starts from Z held by ideal switches that
-    open before the clock, and the search halves a +-1.5 mV span seven times (23 uV)."""
+    joined to X. levels gives X, Z, X_P - X_N, C_X and VH at the decision. Each try starts from
+    Z and X held by ideal switches that open before the clock, and the search halves a +-1.5 mV
+    span seven times (23 uV).
+
+    Every try starts the comparator from the state that a decision one clock period earlier
+    leaves it in. The tail floats while the clock is low, and in a conversion at tt it sits near
+    0.33 V before every decision but the first. From its DC level of 0.09 V the clock edge kicked
+    Z twice as far. X floats on C_X, which takes up part of the kick, and VH is the decap's level
+    during the bits, which sets the resistance of the Y-X switches."""
     cellset, vdd = conditions.read["cells"], conditions.vdd
+    comparator = cellset["bdc_comparator"]
+    inner = sorted(comparator.nodes() - set(comparator.ports))
     sampler = {"vh": "vh", "vex": "0", "vinp": "0", "vinn": "0", "zp": "zp", "zn": "zn", "xp": "xp", "xn": "xn",
                "spl_h": "0", "spl_hb": "high", "splex_h": "0", "splex_hb": "high", "cal_h": "0", "cal_hb": "high",
                "conn_h": "high", "conn_hb": "0", "zrst": "0", "vdd": "vdd", "vss": "0"}
+    clock, edge = 20e-9, 0.1e-9
+    falls = clock + PERIOD / 2
+    x_level, z_level, x_difference, vh = levels["x"], levels["z"], levels["x_difference"], levels["vh"]
 
-    def decides_high(difference):
-        body = [f"vhsrc vh 0 {conditions.vh:.6g}", f"vhigh high 0 {conditions.vh:.6g}", f"vdd vdd 0 {vdd:.6g}",
-                f"vxp xp 0 {x_level + x_difference / 2:.6g}", f"vxn xn 0 {x_level - x_difference / 2:.6g}",
+    def body(difference, hold, clock_source):
+        return [f"vhsrc vh 0 {vh:.6g}", f"vhigh high 0 {vh:.6g}", f"vdd vdd 0 {vdd:.6g}",
+                f"vxp xp_source 0 {x_level + x_difference / 2:.6g}",
+                f"vxn xn_source 0 {x_level - x_difference / 2:.6g}",
                 f"vzp zp_source 0 {z_level + difference / 2:.9g}", f"vzn zn_source 0 {z_level - difference / 2:.9g}",
-                "vhold hold 0 pwl(0 1 10n 1 10.1n 0)",
+                f"vhold hold 0 {hold}",
+                "sxp xp_source xp hold 0 bench_switch", "sxn xn_source xn hold 0 bench_switch",
+                f"cxp xp 0 {levels['c_x']:.6g}", f"cxn xn 0 {levels['c_x']:.6g}",
                 "szp zp_source zp hold 0 bench_switch", "szn zn_source zn hold 0 bench_switch",
                 ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
-                f"vclk clk 0 pwl(0 0 20n 0 20.1n {vdd:.6g})",
+                f"vclk clk 0 {clock_source}",
                 instance("xsam", cellset["bdc_sampler"], sampler),
-                instance("xcmp", cellset["bdc_comparator"], {"inp": "zp", "inn": "zn", "clk": "clk", "out": "out",
-                                                             "vdd": "vdd", "vss": "0"})]
+                instance("xcmp", comparator, {"inp": "zp", "inn": "zn", "clk": "clk", "out": "out",
+                                              "vdd": "vdd", "vss": "0"})]
+
+    def decided(log):
+        level = printed(log, ["decided"])["decided"]
+        if abs(level - vdd / 2) < vdd / 4:
+            raise SimulationError(f"the comparator's output sits at {level:.3g} V 85 ns after the clock")
+        return level > vdd / 2
+
+    # previous decision
+    # Z is held throughout, and the run ends one clock delay before the next rising edge. A 1 ns
+    # step limit leaves the tail within 0.3 mV of a 0.2 ns run.
+    low, high = -1.5e-3, 1.5e-3
+    previous = body(low, "1", f"pwl(0 0 {clock:.6g} 0 {clock + edge:.6g} {vdd:.6g} {falls:.6g} {vdd:.6g}"
+                              f" {falls + edge:.6g} 0)")
+    control = "\n".join([f"tran 0.05n {PERIOD:.6g} 0 1n", "let output = v(out)",
+                         f"meas tran decided find output at={clock + 85e-9:.6g}", "print decided",
+                         "wrdata previous.txt " + " ".join(f"v(xcmp.{node})" for node in inner)])
+    if decided(runner.run("previous", "\n".join(previous), control)):
+        raise SimulationError("the comparator decided high on the previous decision at -1.5 mV")
+    state = comparator_state(table(runner.folder / "previous.txt", []), inner)
+
+    def decides_high(difference):
+        tried = body(difference, "pwl(0 1 10n 1 10.1n 0)", f"pwl(0 0 {clock:.6g} 0 {clock + edge:.6g} {vdd:.6g})")
         control = "\n".join(["tran 0.05n 110n 0 0.2n", "let output = v(out)",
                              "meas tran decided find output at=105n", "print decided"])
-        decided = printed(runner.run("threshold", "\n".join(body), control), ["decided"])["decided"]
-        if abs(decided - vdd / 2) < vdd / 4:
-            raise SimulationError(f"the comparator's output sits at {decided:.3g} V 85 ns after the clock")
-        return decided > vdd / 2
+        return decided(runner.run("threshold", "\n".join(tried + [state]), control))
 
-    low, high = -1.5e-3, 1.5e-3
     if decides_high(low) or not decides_high(high):
         raise SimulationError(f"the comparator's threshold lies outside +-1.5 mV at X_P - X_N = {x_difference:.3g} V")
     for _ in range(7):
@@ -547,11 +590,11 @@ def comparator_threshold(runner, conditions, x_level, z_level, x_difference):
     return (low + high) / 2
 
 
-def x_coupling(runner, conditions, x_level, z_level, x_difference):
+def x_coupling(runner, conditions, levels):
     """The share of X_P - X_N that the comparator adds to Z_P - Z_N. Its evaluation kicks Z, and the
     kick leaks through the Y-X switches at a rate that follows X, so the two sides keep unequal
     parts of it."""
-    return -comparator_threshold(runner, conditions, x_level, z_level, x_difference) / x_difference
+    return -comparator_threshold(runner, conditions, levels) / levels["x_difference"]
 
 
 def first_crossing(time, signal, level, rising, after):

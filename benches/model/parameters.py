@@ -14,15 +14,17 @@ NOTES = {
 }
 
 
-def coupling(runner, conditions, folder, values, vex):
+def coupling(runner, conditions, folder, values, generator, c_x):
     """The comparator's share of X_P - X_N, found at the X and Z levels of the model's own last
-    decision on the generator run's imbalance. It rises with X by about a quarter from 1.86 V to
-    1.98 V, so the levels must be the converter's and not the lift table's aim."""
+    decision on the generator run's imbalance, with X on C_X and VH at the generator run's
+    first decision. It rises with X by about a quarter from 1.86 V to 1.98 V, so the levels
+    must be the converter's and not the lift table's aim."""
     path = Path(folder) / "bias.params"
     conversions.write_parameters(path, values | {"x_coupling": 0.0})
-    _, decisions = conversions.convert(folder, "bias", [blocks.IMBALANCE], path, vex, trace=True)
+    _, decisions = conversions.convert(folder, "bias", [blocks.IMBALANCE], path, generator["vex"], trace=True)
     xp, xn, zp, zn = decisions[-1]
-    return blocks.x_coupling(runner, conditions, (xp + xn) / 2, (zp + zn) / 2, xp - xn)
+    levels = {"x": (xp + xn) / 2, "z": (zp + zn) / 2, "x_difference": xp - xn, "c_x": c_x, "vh": generator["vh"]}
+    return blocks.x_coupling(runner, conditions, levels)
 
 
 def simulate(folder, header, netlist_path, vh, vdd, noise=True):
@@ -34,12 +36,13 @@ def simulate(folder, header, netlist_path, vh, vdd, noise=True):
     runner = blocks.Runner(folder, header, netlist_path)
     conditions = blocks.Conditions(vh, vdd, read)
 
-    values = blocks.dac_parameters(read, blocks.capacitances(runner, conditions))
+    measured = blocks.capacitances(runner, conditions)
+    values = blocks.dac_parameters(read, measured)
     generator = blocks.generator(runner, conditions)
     values |= blocks.buffer_parameters(read, generator)
     values["vdd"] = vdd
     values |= {name: 0.0 for name in conversions.NOISE_NAMES}
-    values["x_coupling"] = coupling(runner, conditions, folder, values, generator["vex"])
+    values["x_coupling"] = coupling(runner, conditions, folder, values, generator, measured["c_x_all"])
     found = {"vex": generator["vex"], "vdac": generator["vdac"], "sample_gain": generator["sample_gain"]}
 
     if noise:

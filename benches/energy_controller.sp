@@ -1,7 +1,6 @@
-lerbridgeadc energy: one conversion with the synthesised controller as kit transistors
+lerbridgeadc energy, controller part: the synthesised controller as kit transistors
 .param vbat={vh}
 .param imbalance=0.0103
-.param msel=31
 .param cal=0
 .param b_os=512
 .param trim=13
@@ -9,8 +8,7 @@ lerbridgeadc energy: one conversion with the synthesised controller as kit trans
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/quiet.spice
 .include $ROOT/build/synth/bdc_ctrl.spice
-.include $ROOT/benches/bdc_chip_gates.spice
-.include $ROOT/spice/bdc_top.spice
+.include $ROOT/benches/bdc_chip_controller.spice
 
 * The kit's PSP model has no Newton limiting in ngspice. A time step that straddles the moment
 * the flip-flops switch sends the iterate to hundreds of volts and then to NaN, and every retry
@@ -27,16 +25,18 @@ vedge_mark edge_mark 0 pwl(0 0 {1u+2.3n} 0 {1u+2.6n} 1 {1u+2.9n} 0
 + {pd_fall+2.3n} 0 {pd_fall+2.6n} 1 {pd_fall+2.9n} 0)
 redge_mark edge_mark 0 1k
 
-* trtol of the d_cosim decks, so that the analog steps match the convert bench
-.option trtol=3
+* Only the supply charge matters here, so the digital edges run at ngspice's default tolerances.
+* Against reltol 1e-4 and trtol 3 this read the controller's energy 3.4 % high, in under half
+* the time.
+.option reltol=1e-3 trtol=7
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vh) v(pd) v(done) i(vh_meter) i(vdd_meter)
+save v(vdd) v(pd) v(done) i(v.xchip.vcontroller_meter)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 tran 10n 55.3u 0 100n uic
-let power = v(vh)*i(vh_meter) + v(vdd)*i(vdd_meter)
-wrdata energy.txt vdd pd done power data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
+let power = v(vdd)*i(v.xchip.vcontroller_meter)
+wrdata controller.txt vdd pd done power data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 .endc
 .end

@@ -33,7 +33,7 @@ present at time zero, every node jumped at once. Ramping the battery and VDD fro
 **A conversion took 5.6 CPU minutes.** Half of the time steps fall in the eleven bit cycles, and
 ngspice tightens trtol from 7 to 1 as soon as the deck holds an XSPICE device. At xtrtol 7 the
 run was 30 % faster but the sampling pulse came out 7 ns short; at 3 it is 20 % faster with the
-pulse, V_DAC and the code unchanged, so the configuration sets xtrtol to 3.
+pulse, V_DAC and the code unchanged, so the configuration set xtrtol to 3 (now 4, see below).
 
 **Stability bench operating point failed at MSEL 12.** The 19 deselected unary top plates float
 behind off transmission gates, and gmin stepping failed with rshunt at 1 TOhm. The bench gives
@@ -44,6 +44,14 @@ loop gain is the same 96 dB with all plates selected.
 and the supply delivered no current. With the node vdd on a continuation line beside the
 subcircuit's name, ngspice took it for the parameter vdd and wired every cell to a new node
 named {vdd}. The generated subcircuit now lists vdd and vss first, as the analog top does.
+
+**Sixty-two flip-flops held a static code.** The range lines sel and the lift lines m were
+registered one flip-flop a line, although they only follow range_q, which loads while the
+converter waits. Each is now the thermometer code of range_q gated by one registered enable, so
+the lines still switch only on a clock edge and only with their enable. The synthesised
+controller fell from 99 to 57 flip-flops and from 5,074 to 3,708 transistors, and the controller
+testbench and the logic bench pass unchanged. In d_cosim every line switches at the same edge as
+before.
 
 **Set flip-flops did not map.** sg13g2_stdcell has reset flip-flops only. The synthesis script
 runs dfflegalize to turn the power-down-high registers into reset flip-flops with inverters.
@@ -176,6 +184,15 @@ seven times. In CI's run of commit c5e9604 the window reads +0.06 uV to +0.28 uV
 tt and ss_cold, but -0.58 uV to -0.66 uV at ff_hot at every range, with the reset still closed at
 Connect, so the row stays pending.
 
+Reading that run's waveforms shows the ff_hot case in two parts. Before Connect, with the reset
+closed, Z already rests at -0.3 uV to -0.4 uV and drifts lower over the Prepare phase, while it
+rests at +0.5 uV at tt and +0.65 uV at ss_cold. Some leakage out of Z at 85 C flows through the
+reset's on-resistance. Then Z dips another 0.26 uV as zrst falls, before the reset opens. A fourth
+attempt quadrupled the reset switch (1.2 um wide) to lower its resistance (convert bench, ff_hot,
+MSEL 12, the deck of that run with only this change). The rest point moved up, but the larger
+switch's channel charge at release outweighed the kick dummy and took Z 226 uV under ground
+3 ns after Connect, so the switch stays at 0.3 um.
+
 ## Controller layout
 
 **The clock root drove 16 buffers** against the Liberty fanout limit of 8, after clock tree
@@ -208,6 +225,27 @@ across the one-shot's threshold ended the pulse 13 ns early in the whole circuit
 3e-4 and the trapezoidal method (the pulse 7 to 9 ns short), and a clock with smooth tanh edges
 instead of a pulse source (more time points, and a 16 ns shorter pulse).
 
+**Looser tolerances move the sampling pulse, not the code.** The convert deck of CI's run of commit
+c5e9604 was rerun with ngspice's accounting (tt, MSEL 31, few other runs on the machine): 258 CPU
+seconds and 9,500 time points at reltol 1e-4 and xtrtol 3. At reltol 2e-4 it took 226 seconds with
+the same code and figures, but at ff_hot and MSEL 12 VEX stayed high for 140.4 ns, against 147.8 ns
+at 1e-4 and 159.5 ns at 5e-5. At 3e-4 the tt pulse fell to 154 ns. The tolerance stays at 1e-4.
+An xtrtol of 4 instead of 3 took 7 % fewer time points at tt, with the same code, pulse, V_DAC,
+ratio and window at tt and ss_cold (MSEL 31), and 159.1 ns at ff_hot, MSEL 12, so the
+configuration now sets 4.
+
+**The pulse in a conversion can end one solver step early.** The pulse bench, with a 2 ns step
+limit, gives 169.3 ns at tt and 164.2 ns at ff_hot. In CI's run of commit c5e9604, at the 100 ns
+limit, VEX stayed high for 169.0 to 169.1 ns at 13 of the 15 ramp points that ran, but for 158.0 and
+158.1 ns at points 4 and 12, and for 146 to 150 ns in all three ff_hot convert runs. The timing
+capacitor charges linearly, so the solver's steps grow to 10 to 30 ns during the pulse, and the
+snap PMOS makes the threshold crossing regenerative, so a long implicit step can land on the
+switched state early. The codes at points 4 and 12 are in line with their neighbours (1.0 and
+2.3 LSB from nominal, against 2.3, 0.7, 2.0 and 2.5 LSB at points 3, 5, 11 and 13). Short steps
+over the pulse were tried with a train of breakpoints. A pulse source with zero width set none,
+and one with 0.5 ns pulses every 2 ns set 3,000 time points over 320 ns in a small test deck,
+a third of a conversion's points, so neither was taken. The pulse rows are judged on the pulse bench.
+
 ## Runs that stop
 
 **The gate-level energy run stopped at 5.7 us** with "timestep too small" at the decap, after
@@ -222,6 +260,23 @@ every cycle (and the RST_N and PD edges), so no step straddles it. And the deck 
 with code 766, the same code as the d_cosim conversion (clean-clone run of `.ci/run` on commit
 5a246ca with these changes), and 1.07 nJ in CI's run of commit c5e9604, after the one-shot's
 wire load. It takes about 78 CPU minutes, so it sets the wall time of CI.
+
+**That run took 73 minutes and set CI's wall time.** About 100 time points of about 10 ps fall on
+each clock edge, where the flip-flops switch, so the gate-level controller cost far more than the
+analog circuit. The energy bench now runs in two parts. The first is the whole circuit with the
+controller in Icarus, with VH and VDD metered, which counts the analog blocks, the bridge and the
+line buffers and level shifters. The second runs the synthesised controller alone as kit
+transistors and meters only its supply. The first stage of every line it drives sits on supplies of
+its own, so only its input charge is counted, and the comparator's output is replayed from the
+first run. The second part must read the same code. The split was checked on the netlist of
+commit c5e9604: the parts read 0.9014 nJ and 0.1724 nJ (after taking out 6 pJ of the IBIAS mirror
+that the second run's meter also saw), 1.0738 nJ against 1.0748 nJ for the single run in CI's
+run of that commit. The controller part then took 64 CPU minutes at reltol 1e-4 and trtol 3.
+Since only supply charge is wanted there, it now runs at ngspice's default tolerances
+(reltol 1e-3, trtol 7). That took 26 CPU minutes and read 0.1871 nJ, 8.5 % high on the part and
+1.4 % on the total, which errs on the safe side of a maximum. With the 57-flip-flop controller
+(above) the part reads 0.1126 nJ at the tight tolerances in 48 CPU minutes and 0.1164 nJ at the
+defaults in 20, and the analog part takes about 5.
 
 **Offset sample 3 stopped at 48.9 us** in the bit cycles in CI's run of commit 5619226. In the
 full run of commit 34fec51 all eight samples ran to the end (0 to 14 LSB). The shorted inputs
@@ -340,10 +395,46 @@ at tt: the threshold is -0.32 mV with X 32 mV apart and -0.64 mV with 64 mV, and
 
 The model now has a parameter x_coupling, the share of X_P - X_N that the comparator adds to
 Z_P - Z_N. The model and ramp benches find it with that block run, at the X and Z levels of the
-model's own last decision on a 2 % input. At tt it reads 0.0083, about 5 LSB at full scale, and
-the model gives 1002 and 21. It now misses by 3 LSB the other way, and the model_agreement row
-(2 LSB) stays open. The block run overstates the effect: there the evaluation lifts Z by 26 mV
-common mode and 0.57 mV differential over 30 ns, while in the convert bench the same decision lifts
-it by 15.6 mV and 0.23 mV within 16 ns. A clock through the kit's buffer with a 1 ns edge left the
-block run unchanged, and VH at 3.16 V raised its differential kick to 0.75 mV. The cause of the
-difference is not found yet.
+model's own last decision on a 2 % input. Three attempts were made, each on the ramp at tt:
+
+1. No X term: 3 LSB, with 1008 and 15 at the ends.
+2. x_coupling from the block run with the comparator started from its DC operating point, X on
+   ideal sources and VH at 3.3 V: 0.0083, and 3 LSB the other way (1002 and 21, CI's run of
+   commit c5e9604). There the evaluation lifted Z by 26 mV common mode and 0.57 mV differential,
+   while in the conversion the same decision lifted it by 15.6 mV and 0.23 mV. A clock through the
+   kit's buffer with a 1 ns edge left the block run unchanged. The thresholds quoted above come
+   from this block run.
+3. The block run under the converter's conditions (below): 0.0046, and 1 LSB at worst.
+
+The difference was the comparator's own state. We reran CI's deck of ramp point 15 with the
+comparator's internal nodes saved and compared its last decision with the block run. While the
+clock is low the preamp's tail floats, because the tail switch is off and the input pair drains
+the tail only by its subthreshold current. The tail comes down from about 0.43 V at the end of one
+evaluation to 0.33 V at the start of the next, before every decision but the first. At the DC
+operating point it sits at 0.09 V, so in the block run the clock edge swung it by 0.49 V instead
+of 0.25 V and kicked Z almost twice as far. Two smaller conditions were off as well. VH sits near
+3.247 V during the bits, because the decap recovers from the pulse through the 15 kOhm battery
+resistor, and the lower VH raises the resistance of the Y-X switches. X rose by about 2 mV during
+the evaluation and took up part of the kick, while ideal sources held it still.
+
+| Block run at tt | x_coupling |
+|---|---|
+| DC operating point, X on ideal sources, VH 3.3 V | 0.0083 |
+| after a previous decision, X on ideal sources, VH 3.3 V | 0.0042 |
+| after a previous decision, X on ideal sources, VH 3.247 V | 0.0050 |
+| after a previous decision, X on C_X, VH 3.247 V | 0.0046 |
+
+The search resolves 23 uV, which is 0.0004 of x_coupling at 64 mV between the X nodes.
+
+The block run now clocks the comparator once, a clock period ahead and with Z held, and starts
+every try of the threshold search from the comparator's internal nodes 20 ns before the next
+edge. X floats on C_X from the capacitance run (13.8 pF at MSEL 31) behind switches that open
+with those on Z, and VH is the generator run's level at the first decision. Set to the levels of
+the converter's last decision at +2 %, this block run follows its Z_P - Z_N within about 8 uV over the
+first 40 ns of the evaluation. As a check that needs no model, the transistors' own decisions 8
+to 10 at the fifteen ramp points that ran put the coefficient between 0.0040 and 0.0048, taking
+the threshold as proportional to X_P - X_N. Against the transistor codes of CI's run (point 1
+from its 50 ns stand-in), the model now differs by 1 LSB at five points and agrees at the other
+eleven, and the ramp bench itself (working tree, tt) read model errors of 1, 1 and 0 LSB at
+points 0, 13 and 15. The block runs take about 20 CPU seconds a ramp point, of which the previous
+decision takes 1.5 s.
