@@ -44,9 +44,12 @@ xdetn running ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xdetp running ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsnap ramp running vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * wire to five gates
-* Left out, the snap loop switched inside one 7 ns solver step and two conversions stopped on
-* 'timestep too small' there.
 cwirerunning running vss 2f
+* snap damping
+* With 2 fF alone the snap loop still switched so fast that about one conversion in twenty
+* stopped there on 'timestep too small' or ended the pulse a solver step early. 8 fF more
+* lengthens the pulse by 0.7 ns at tt.
+xcsnap running vss cap_cmim w=2.3u l=2.3u
 
 * spl
 xsplan1 spl_mid trig vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
