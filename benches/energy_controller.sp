@@ -25,10 +25,10 @@ vedge_mark edge_mark 0 pwl(0 0 {1u+2.3n} 0 {1u+2.6n} 1 {1u+2.9n} 0
 + {pd_fall+2.3n} 0 {pd_fall+2.6n} 1 {pd_fall+2.9n} 0)
 redge_mark edge_mark 0 1k
 
-* Only the supply charge matters here, so the digital edges run at ngspice's default tolerances.
-* Against reltol 1e-4 and trtol 3 this read the controller's energy 3.4 % high, in under half
-* the time.
-.option reltol=1e-3 trtol=7
+* Only the supply charge matters here, so the digital edges run at a looser reltol. Against
+* reltol 1e-4 this read the controller's energy 2.4 % high, in about half the time. At trtol 7
+* the run stopped while the supplies ramped.
+.option reltol=1e-3 trtol=3
 
 .control
 set wr_singlescale

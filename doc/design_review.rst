@@ -63,8 +63,9 @@ circuit was then read the same way, decision by decision from its waveforms, whi
    * - R7
      - A gate-level controller in every convert run would take CI past 45 minutes.
      - medium
-     - Energy has its own bench, the only one with the gate-level controller; level-shifter
-       lines go straight into the shifters' own inverters; TMAX is 100 ns.
+     - Energy has its own bench, the only one with the gate-level controller, which runs there
+       alone with the comparator's decisions replayed; level-shifter lines go straight into the
+       shifters' own inverters; TMAX is 100 ns.
      - CPU times in the README.
    * - R8
      - Offset and noise were budgeted at V_EX = 3.3 V, where the real sample is 3.08 V (tt) and
@@ -144,17 +145,20 @@ circuit was then read the same way, decision by decision from its waveforms, whi
        the energy row was not judged.
      - high
      - A buf_16 on every net into CLK or RESET_B, breakpoints where the clock buffer switches,
-       and the trtol of 3 of the d_cosim decks. The run goes to the end (design notes, runs that
-       stop).
-     - Row ``energy`` (1.07 nJ at tt in CI's run of commit c5e9604).
+       and a trtol of 3. The run went to the end (1.07 nJ in CI's run of commit c5e9604). It took
+       73 minutes, so the bench now runs the circuit with the controller in Icarus and then the
+       gate-level controller alone (design notes, runs that stop).
+     - Row ``energy`` (1.018 nJ at tt, README, Results).
    * - L5
      - Offset sample 3 stopped at 48.9 us, and ripple at ss_cold stopped on a time reversal in
        the Icarus shim of d_cosim.
      - medium
      - Not fixed. ngspice retries a rejected step from the Newton iterate that failed, and the
-       kit's PSP devices have no limiting, so a few conversions of every full run stop. Each
-       stopped row is pending with a reason that starts with 'tool:', and a rerun of its deck
-       with a shorter step limit stands in (design notes, runs that stop).
+       kit's PSP devices have no limiting, so a few conversions of every full run stop. 8 fF on
+       the one-shot's snap node ended the stops there; those in bit decisions remain (two in
+       CI's run of commit 2e23b7c). Each stopped row is pending with a reason that starts with
+       'tool:', and a rerun of its deck with a shorter step limit stands in (design notes, runs
+       that stop).
      - Every conversion row; signoff/pending names the runs that stopped.
    * - L6
      - ff_hot, mismatch sample 1: the calibration conversion and the balanced conversion after

@@ -881,8 +881,8 @@ def print_model(models):
         f"{models[corner]['printed']['vex_v']:.3f}" for corner in CORNERS) + " |")
 
 
-def energy_of(run):
-    path = run / "spec" / "energy" / "tt_msel_31" / "command.log"
+def energy_of(run, path=None):
+    path = path or run / "spec" / "energy" / "tt_msel_31" / "command.log"
     text = read_text(path)
     return {name: printed(text, name, path) for name in
             ("energy_nj", "energy_analog_nj", "energy_controller_nj", "code", "conversion_us")}
@@ -895,6 +895,9 @@ def main(arguments=None):
                         help="signoff run of the drawn block (default: vdacgen beside the run)")
     parser.add_argument("--label", default="signoff run",
                         help="what made the run, as it should read before 'of commit'")
+    parser.add_argument("--energy-log", type=Path,
+                        help="printout of an energy bench run outside the sign-off run "
+                             "(default: the run's own)")
     parser.add_argument("--out", type=Path, default=DOC)
     parser.add_argument("--lef", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"))
@@ -914,7 +917,7 @@ def main(arguments=None):
         areas, fill = area_estimate(ROOT / "spice", "bdc_top", drawn_area_of(drawn_run),
                                     standard_cells(options.lef))
         controller = controller_area(run)
-        energy = energy_of(run)
+        energy = energy_of(run, options.energy_log)
         results = {"lerbridgeadc": row_results(run, CONFIGURATIONS["lerbridgeadc"]),
                    "vdacgen": row_results(drawn_run, CONFIGURATIONS["vdacgen"])}
     except RunError as error:
@@ -931,7 +934,8 @@ def main(arguments=None):
     print()
     print_model(models)
     print()
-    print(f"energy {energy['energy_nj']:.4g} nJ ({energy['energy_analog_nj']:.4g} nJ analog, "
+    source = options.energy_log or "the run"
+    print(f"energy from {source}: {energy['energy_nj']:.4g} nJ ({energy['energy_analog_nj']:.4g} nJ analog, "
           f"{energy['energy_controller_nj']:.4g} nJ controller), code {energy['code']:.0f}, "
           f"{energy['conversion_us']:.2f} us from PD falling to DONE")
     print()

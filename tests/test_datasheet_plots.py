@@ -333,7 +333,7 @@ def test_plots_written(run, tmp_path, capsys, configurations):
     printed = capsys.readouterr().out
     assert f"signoff run in {run}" in printed
     assert "| snr | 47.26 | 46.19 | 48.03 | at least 46 dB |" in printed
-    assert "energy 1.055 nJ (0.9015 nJ analog, 0.1532 nJ controller)" in printed
+    assert "energy from the run: 1.055 nJ (0.9015 nJ analog, 0.1532 nJ controller)" in printed
 
 
 @pytest.mark.parametrize("remove", ["report.json", "spec/values.csv", "spec/pulse/tt/run.log",
@@ -405,3 +405,14 @@ def test_drawn_area_missing_fails(run):
     report.write_text(json.dumps({"checks": {}, "figures": {}}))
     with pytest.raises(datasheet.RunError, match="area_um2"):
         datasheet.drawn_area_of(run.parent / "vdacgen")
+
+
+def test_energy_from_its_own_log(run, tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("energy_analog_nj = 0.9\nenergy_controller_nj = 0.2\nenergy_nj = 1.1\n"
+                   "code = 766\nconversion_us = 50.5\n")
+    assert datasheet.energy_of(run, log)["energy_nj"] == pytest.approx(1.1)
+    (run / "spec" / "energy" / "tt_msel_31" / "command.log").write_text("energy: ngspice failed\n")
+    assert datasheet.energy_of(run, log)["energy_controller_nj"] == pytest.approx(0.2)
+    with pytest.raises(datasheet.RunError, match="0 lines of energy_nj"):
+        datasheet.energy_of(run)

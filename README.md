@@ -27,44 +27,53 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 ## Results
 
 Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as `.ci/run`
-ran them in a clean clone of commit c5e9604. Every analog block is simulated as hand-written
-transistors with estimated wire loads (the schematic), except the V_DAC generator, which every bench
-simulates from its drawn layout, extracted by Magic. SNR comes from the real-number model with
-parameters from block simulations at each corner. A row not met is listed in signoff/pending with
-its reason. Where three figures are given they are for tt, ss_cold and ff_hot.
+ran them in a clean clone of commit 2e23b7c, except energy (see below the table). Every analog
+block is simulated as hand-written transistors with estimated wire loads (the schematic), except
+the V_DAC generator, which every bench simulates from its drawn layout, extracted by Magic. SNR
+comes from the real-number model with parameters from block simulations at each corner. A row not
+met is listed in signoff/pending with its reason. Where three figures are given they are for tt,
+ss_cold and ff_hot.
 
 | Row | Figure | Limit | Corners | Source | Met |
 |---|---|---|---|---|---|
-| ramp_code_error | 4.1 LSB worst of 15 points; point 1 stopped in ngspice | at most 16 | tt, MSEL 31 | schematic, V_DAC generator extracted | no (tool) |
-| model_agreement | 3 LSB worst of 15 points | at most 2 | tt, MSEL 31 | model against schematic | no |
+| ramp_code_error | 4.1 LSB worst of 15 points; point 7 stopped in ngspice | at most 16 | tt, MSEL 31 | schematic, V_DAC generator extracted | no (tool) |
+| model_agreement | 1 LSB worst of 15 points; point 7 stopped in ngspice | at most 2 | tt, MSEL 31 | model against schematic | no (tool) |
 | convert_code_error | 2 / 3 / 2 LSB | at most 16 | MSEL 31 | schematic, V_DAC generator extracted | yes |
-| comparator_window | +0.00006 / +0.00017 / -0.00066 mV, worst of MSEL 12 and 31 | at least 0 | all | same | no |
-| comparator_window_msel20 (own row) | -0.00061 mV | at least 0 | ff_hot, MSEL 20 | same | no |
+| comparator_window | +0.00005 / +0.00011 / -0.00062 mV, worst of MSEL 12 and 31 | at least 0 | all | same | no |
+| comparator_window_msel20 (own row) | -0.00058 mV | at least 0 | ff_hot, MSEL 20 | same | no |
 | vdac_settle | 34.9 us worst | at most 50 | all, MSEL 12 and 31 | same | yes |
-| energy | 1.07 nJ, PD falling to a valid code, bridge included | at most 2.5 | tt, MSEL 31 | schematic, V_DAC generator extracted, controller as kit transistors | yes |
-| ratiometric | 1 / stopped in ngspice / 1 LSB | at most 4 | all | schematic, V_DAC generator extracted | no (tool) |
-| supply_ripple | 1 / 3 / 0 LSB | at most 2 | all | same | no (ss_cold) |
+| energy | 1.018 nJ (0.903 nJ circuit, 0.115 nJ controller), PD falling to a valid code, bridge included | at most 2.5 | tt, MSEL 31 | schematic, V_DAC generator extracted; controller as kit transistors in its own run | yes |
+| ratiometric | 1 / stopped in ngspice / 0 LSB | at most 4 | all | schematic, V_DAC generator extracted | no (tool) |
+| supply_ripple | 2 (run read as failed) / 3 / 1 LSB | at most 2 | all | same | no |
 | powerdown_current | 7.3 nA | at most 10 | ff_hot | same | yes |
-| raw_offset | 2 to 11 LSB in 8 samples | at most 32 | tt | same | yes |
-| trimmed_offset | 0 LSB in five runs, ss_cold sample 2 stopped in ngspice | at most 2 | all, 2 samples | same | no (tool) |
-| pulse_shortest, pulse_longest | 49.95 ns worst, 417.0 ns worst | at most 60, at least 240 | all | schematic | yes |
-| pulse_nominal | 169.3 ns | 153 to 187 | tt | schematic | yes |
+| raw_offset | 1 to 12 LSB in 8 samples | at most 32 | tt | same | yes |
+| trimmed_offset | 0 LSB, 1 LSB in ff_hot sample 2 | at most 2 | all, 2 samples | same | yes |
+| pulse_shortest, pulse_longest | 51.75 ns worst, 417.5 ns worst | at most 60, at least 240 | all | schematic | yes |
+| pulse_nominal | 170.1 ns | 153 to 187 | tt | schematic | yes |
 | vdac_phase_margin | 68.9 degrees worst | at least 45 | all, MSEL 12 and 31 | schematic, V_DAC generator extracted | yes |
 | dac_node_min (own row) | -8.3 mV worst | at least -100 | all, MSEL 12 and 31 | same | yes |
-| vdac_ratio (own row) | 0.164 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
-| snr | 52.8 / 53.7 / 52.3 dB | at least 46 | all | model, noise estimated by .noise | yes |
-| snr_osr4 (stretch) | 58.6 / 59.5 / 58.2 dB | at least 52 | all | same | yes |
+| vdac_ratio (own row) | 0.172 % worst | at most 0.5 | all, MSEL 12 and 31 | same | yes |
+| snr | 53.0 / 53.9 / 52.2 dB | at least 46 | all | model, noise estimated by .noise | yes |
+| snr_osr4 (stretch) | 58.8 / 59.5 / 58.1 dB | at least 52 | all | same | yes |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | none | RTL with the model | yes |
-| setup and hold slack | 86.7 and 0.467 ns slow, 89.2 and 0.194 ns fast | at least 0 | slow, fast Liberty | controller placed and routed | yes |
+| setup and hold slack | 87.1 and 0.487 ns slow, 89.3 and 0.203 ns fast | at least 0 | slow, fast Liberty | controller placed and routed | yes |
 | route and antenna violations | 0 and 0 | 0 | | same | yes |
 | vdacgen_settle (vdacgen) | 13.9 / 15.9 / 11.9 us, worst of MSEL 12 and 31 | at most 50 | all | extracted | yes |
 | vdacgen_ratio (vdacgen, own row) | 0.054 % worst | at most 0.5 | all, MSEL 12 and 31 | extracted | yes |
 
+The energy bench runs in two parts: the whole circuit with the controller in Icarus, then the
+synthesised controller alone as kit transistors with the comparator's decisions of the first part
+(doc/design_notes.md, section on runs that stop). In CI's run of commit 2e23b7c the first part
+read 0.903 nJ, and the second stopped at 0.38 us at the trtol of 7 it then used, so the row was
+not judged there. The figure in the table comes from the bench's own command run again by hand
+on that run's netlist and header, with the second part at trtol 3 as committed since; its first
+part read the same 0.9027 nJ to the last digit.
+
 "Stopped in ngspice" marks a run that ended on "timestep too small": ngspice retries a rejected
 step from the Newton iterate that failed, and the kit's PSP devices are evaluated there, so a run
 that loses one step at a regeneration cannot recover. Those rows stand in signoff/pending with a
-reason that starts with 'tool:', and a rerun of the stopped deck with a shorter step limit
-stands in (doc/design_notes.md, section on runs that stop). The four planted faults are caught:
+reason that starts with 'tool:', and where it was run, a rerun of the stopped deck with a shorter
+step limit stands in (doc/design_notes.md, section on runs that stop). The four planted faults are caught:
 the halved Miller capacitor (vdac_phase_margin), a wire drawn over the divider node
 (vdacgen_ratio), a sign slip in the offset subtraction (logic_bench) and the split array's bridge
 capacitor at twice its value (snr).
@@ -99,29 +108,33 @@ that everything that failed is on the pending list.
 
 ## Simulation time
 
-The whole of `.ci/run` in a clean clone of commit c5e9604 took 90 minutes and 385 CPU minutes
-(`time`'s real and user time) on the eight logical cores of this machine. That is over the 45
-minutes and 300 CPU minutes that CI should keep to. The wall time is set by the energy bench, a
-single ngspice run of about 73 minutes that starts first. Everything else had finished after about
-40 minutes. A conversion with the controller in d_cosim takes about 5.3 CPU minutes at tt, over the
-budget of 4 (doc/design_notes.md, section on simulation time).
+The whole of `.ci/run` in a clean clone of commit 2e23b7c took 60 minutes and 323 CPU minutes
+(`time`'s real and user time) on the eight cores of this machine. That is over the 45 minutes and
+300 CPU minutes that CI should keep to, and the run is not a clean measure of it: two to five
+other simulations shared the machine throughout, and the energy bench's controller part stopped
+at 0.38 us (see Results), which saved it about 20 CPU minutes. The energy bench, at 73 minutes
+the longest run of CI's run of commit c5e9604, now runs in two parts, which took 26 CPU minutes
+together when the bench was run again by hand (about 5 for the circuit, 21 for the controller). A conversion with the controller in d_cosim took 258 CPU seconds at tt with few other
+runs on the machine (xtrtol 3; xtrtol 4 takes 7 % fewer time points), about the budget of 4
+minutes, and 5.8 minutes a run in CI's run (doc/design_notes.md, section on simulation time).
 
-The split by bench is each run's time from its run folder, with eight runs sharing eight cores,
-so it is close to CPU time. The vdacgen configuration and the planted faults add about 5 minutes.
+The split by bench is each run's wall time from its run folder in that run. With the machine
+overloaded these add up to 429 minutes against 323 CPU minutes, so they overstate CPU time by
+about a third. The vdacgen configuration and the planted faults add about 4 minutes.
 
 | Bench | Runs in CI | Minutes a run | Minutes |
 |---|---|---|---|
-| ramp (with the model's block runs) | 16 | 5.7 | 92 |
-| energy | 1 | 73 | 73 |
-| trim | 6 | 10.5 (two conversions) | 63 |
-| offset | 8 | 5.3 | 42 |
-| convert | 7 | 5.3 | 37 |
-| ripple | 3 | 11.6 (two conversions) | 35 |
-| ratiometric | 3 | 8.3 (two conversions, one run stopped early) | 25 |
-| stability | 6 | 1.1 | 6 |
-| flow | 1 | 4.9 | 5 |
-| model | 3 | 0.9 | 3 |
-| powerdown, logic, pulse | 5 | | 3 |
+| ramp (with the model's block runs) | 16 | 6.5 | 104 |
+| trim | 6 | 17.0 (two conversions) | 102 |
+| offset | 8 | 8.1 | 65 |
+| ripple | 3 | 17.1 (two conversions) | 51 |
+| convert | 7 | 5.8 | 41 |
+| ratiometric | 3 | 11.7 (two conversions, one run stopped early) | 35 |
+| stability | 6 | 1.7 | 11 |
+| energy | 1 | 6.9 (controller part stopped at once) | 7 |
+| flow | 1 | 6.3 | 6 |
+| model | 3 | 1.2 | 4 |
+| powerdown, logic, pulse | 5 | | 4 |
 
 ## Pins
 

@@ -64,7 +64,7 @@ range = ± (V_DAC / EXS) · 32 C_u / C_X
 where C_X is everything on X at that MSEL, with the lower array seen through its bridge capacitor,
 and V_DAC / EXS is the buffer's gain times C_EXS / (C_EXS + C_divider), 10/11 by design. `make
 datasheet` computes the table in exactly this way from the capacitances that the model bench
-measures in short block runs of the netlist at tt (CI's run of commit c5e9604), which are the
+measures in short block runs of the netlist at tt (CI's run of commit 2e23b7c), which are the
 numbers the real-number model converts with. The controller also lifts a number of the selected
 cells to V_DAC before the input is connected, which sets the comparator's common mode but not the
 range.
@@ -96,7 +96,7 @@ The millivolt columns assume 3.3 V of excitation. The percentage is what the mac
 VEX at the sample sits below VH.
 
 The convert bench converts 1.03 % of excitation at MSEL 12 and 31 at every corner (schematic with
-the extracted V_DAC generator, CI's run of commit c5e9604). The table below compares its code
+the extracted V_DAC generator, CI's run of commit 2e23b7c). The table below compares its code
 with the code that the model's range at the same corner predicts, and gives the range that the
 code implies. The convert bench has no mismatch, so its offset is near zero.
 
@@ -174,15 +174,15 @@ about 1.7 LSB at most. This rule rests on the arithmetic and has not been simula
 PD high stops a conversion at once, without waiting for CLK. Every analog block is switched off, X
 and the comparator inputs are grounded and DONE is cleared, while DATA keeps the last result. The
 sampling pulse is gated by the sample cycle, so PD rising inside the pulse ends the excitation. In
-the powerdown bench, PD raised 80 ns into the pulse left VEX high for 84.1 ns in all, and the
+the powerdown bench, PD raised 80 ns into the pulse left VEX high for 83.8 ns in all, and the
 current from VH with PD high is 7.32 nA (ff_hot, schematic with the extracted V_DAC generator,
-CI's run of commit c5e9604). IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready
+CI's run of commit 2e23b7c). IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready
 in the first cycle, and the SoC must budget that current. The current from VDD in power-down has
 not been simulated. RST_N low clears DATA to 0.
 
 ## Results
 
-Every figure below comes from CI's run of commit c5e9604, which is `.ci/run` in a clean clone
+Every figure below comes from CI's run of commit 2e23b7c, which is `.ci/run` in a clean clone
 running `signoff run` on the lerbridgeadc and vdacgen configurations. `make datasheet` collects
 them from each run's own printed figures and checks them against the run's table of values and
 its report. The sources are named as follows.
@@ -199,46 +199,52 @@ its report. The sources are named as follows.
 Where a row runs at several ramp points, ranges or samples, the figure is the worst of them at
 that corner, in the unit of the Limit column. Rows marked as own rows are the project's, beside
 those of the specification. In that run the lerbridgeadc configuration ended in SIGNOFF FAIL,
-because three rows with a stopped run (ramp_code_error, ratiometric and trimmed_offset) were not yet
-on the pending list. They now are, with reasons that start with 'tool:'. The vdacgen configuration
-ended in SIGNOFF PASS. Every planted fault is caught: the halved Miller capacitor
-(vdac_phase_margin down to 39.7 degrees), the flipped offset sign (10 failed checks in the logic
-bench), the bridge capacitor (snr down to 37.7 dB) and the wire over the divider node
-(vdacgen_ratio up to 0.93 %).
+because the energy bench's controller part stopped while the supplies ramped and the pending list
+was still that of the run before. The energy row's figure therefore comes from the bench run
+again by hand (see Energy), and the pending list now holds exactly that run's other failures. The
+vdacgen configuration ended in SIGNOFF PASS. Every planted fault was caught: the halved Miller
+capacitor (vdac_phase_margin), the flipped offset sign (logic_bench), the bridge capacitor (snr)
+and the wire over the divider node (vdacgen_ratio).
 
 | Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |
 |---|---|---|---|---|---|---|---|---|
-| ramp_code_error | 4.087 | | | at most 16 LSB | 16 ramp points | schematic, V_DAC generator extracted | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
+| ramp_code_error | 4.087 |  |  | at most 16 LSB | 16 ramp points | schematic, V_DAC generator extracted | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
+|   stopped at tt ramp_step=7: doAnalyses: TRAN:  Timestep too small; time = 4.80044e-05, timestep = 1.25e-19: cause unrecorded. |
 | convert_code_error | 2 | 3 | 2 | at most 16 LSB | MSEL 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| comparator_window | 0.000059 | 0.00017 | -0.00066 | at least 0 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
-| vdac_settle | 34.86 | 34.88 | 34.84 | at most 50 us | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| energy | 1.075 | | | at most 2.5 nJ | MSEL 31 | schematic, V_DAC generator extracted | energy, lerbridgeadc | yes |
-| ratiometric | 1 | stopped | 1 | at most 4 LSB | | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | no, 1 of 3 runs stopped |
-| ratiometric_stretch | 1 | stopped | 1 | at most 2 LSB | | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | missed (stretch goal), 1 of 3 runs stopped |
-| supply_ripple | 1 | stopped | 0 | at most 2 LSB | | schematic, V_DAC generator extracted | ripple, lerbridgeadc | no, 1 of 3 runs stopped |
-| powerdown_current | | | 7.322 | at most 10 nA | | schematic, V_DAC generator extracted | powerdown, lerbridgeadc | yes |
-| raw_offset | 11 | | | at most 32 LSB | 8 samples | schematic, V_DAC generator extracted | offset, lerbridgeadc | yes |
-| trimmed_offset | 0 | 0 | 0 | at most 2 LSB | 2 samples | schematic, V_DAC generator extracted | trim, lerbridgeadc | no, 1 of 6 runs stopped |
-| snr | 52.84 | 53.68 | 52.26 | at least 46 dB | | model | model, lerbridgeadc | yes |
-| snr_osr4 | 58.55 | 59.46 | 58.15 | at least 52 dB | | model | model, lerbridgeadc | met (stretch goal) |
-| model_agreement | 3 | | | at most 2 LSB | 16 ramp points | model and schematic | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
-| pulse_shortest | 47.03 | 49.95 | 45.57 | at most 60 ns | SPL_TRIM 0 | schematic | pulse, lerbridgeadc | yes |
-| pulse_longest | 467.7 | 463.7 | 417 | at least 240 ns | SPL_TRIM 15 | schematic | pulse, lerbridgeadc | yes |
-| pulse_nominal | 169.3 | | | 153 to 187 ns | SPL_TRIM 13 | schematic | pulse, lerbridgeadc | yes |
+| comparator_window | 0.000050 | 0.00011 | -0.00062 | at least 0 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
+| vdac_settle | 34.91 | 34.91 | 34.9 | at most 50 us | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| energy | stopped |  |  | at most 2.5 nJ | MSEL 31 | schematic, V_DAC generator extracted | energy, lerbridgeadc | no, 1 of 1 runs stopped |
+|   stopped at tt msel=31: doAnalyses: TRAN:  Timestep too small; time = 3.78645e-07, timestep = 1.25e-19: trouble with node "vdd_pin" |
+| ratiometric | 1 | stopped | 0 | at most 4 LSB |  | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | no, 1 of 3 runs stopped |
+|   stopped at ss_cold: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded. |
+| ratiometric_stretch | 1 | stopped | 0 | at most 2 LSB |  | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | missed (stretch goal), 1 of 3 runs stopped |
+|   stopped at ss_cold: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded. |
+| supply_ripple | stopped | 3 | 1 | at most 2 LSB |  | schematic, V_DAC generator extracted | ripple, lerbridgeadc | no, 1 of 3 runs stopped |
+|   stopped at tt: Error: time reversal (0.000112503187->0.000112503069) in Icarus Shim VPI! |
+| powerdown_current |  |  | 7.322 | at most 10 nA |  | schematic, V_DAC generator extracted | powerdown, lerbridgeadc | yes |
+| raw_offset | 12 |  |  | at most 32 LSB | 8 samples | schematic, V_DAC generator extracted | offset, lerbridgeadc | yes |
+| trimmed_offset | 0 | 0 | 1 | at most 2 LSB | 2 samples | schematic, V_DAC generator extracted | trim, lerbridgeadc | yes |
+| snr | 52.95 | 53.94 | 52.2 | at least 46 dB |  | model | model, lerbridgeadc | yes |
+| snr_osr4 | 58.75 | 59.54 | 58.13 | at least 52 dB |  | model | model, lerbridgeadc | met (stretch goal) |
+| model_agreement | 1 |  |  | at most 2 LSB | 16 ramp points | model and schematic | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
+|   stopped at tt ramp_step=7: doAnalyses: TRAN:  Timestep too small; time = 4.80044e-05, timestep = 1.25e-19: cause unrecorded. |
+| pulse_shortest | 47.52 | 51.75 | 45.97 | at most 60 ns | SPL_TRIM 0 | schematic | pulse, lerbridgeadc | yes |
+| pulse_longest | 468.9 | 468.6 | 417.5 | at least 240 ns | SPL_TRIM 15 | schematic | pulse, lerbridgeadc | yes |
+| pulse_nominal | 170.1 |  |  | 153 to 187 ns | SPL_TRIM 13 | schematic | pulse, lerbridgeadc | yes |
 | vdac_phase_margin | 70.84 | 72.99 | 68.94 | at least 45 deg | MSEL 12 and 31 | schematic, V_DAC generator extracted | stability, lerbridgeadc | yes |
-| logic_bench | 0 | | | at most 0 checks | | RTL and model | logic, lerbridgeadc | yes |
-| logic_reset | 0 | | | at most 0 outputs | | RTL and model | logic, lerbridgeadc | yes |
-| setup_slack_slow | 86.75 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
-| hold_slack_slow | 0.4667 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
-| setup_slack_fast | 89.18 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
-| hold_slack_fast | 0.1938 | | | at least 0 ns | | routed controller | flow, lerbridgeadc | yes |
-| route_violations | 0 | | | at most 0 violations | | routed controller | flow, lerbridgeadc | yes |
-| antenna_violations | 0 | | | at most 0 violations | | routed controller | flow, lerbridgeadc | yes |
-| dac_node_min (own row) | -5.854 | -6.294 | -8.264 | at least -100 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| vdac_ratio (own row) | 0.135 | 0.1553 | 0.1637 | at most 0.5 % | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| comparator_window_msel20 (own row) | | | -0.00061 | at least 0 mV | MSEL 20 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
+| logic_bench | 0 |  |  | at most 0 checks |  | RTL and model | logic, lerbridgeadc | yes |
+| logic_reset | 0 |  |  | at most 0 outputs |  | RTL and model | logic, lerbridgeadc | yes |
+| setup_slack_slow | 87.08 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
+| hold_slack_slow | 0.4871 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
+| setup_slack_fast | 89.29 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
+| hold_slack_fast | 0.2029 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
+| route_violations | 0 |  |  | at most 0 violations |  | routed controller | flow, lerbridgeadc | yes |
+| antenna_violations | 0 |  |  | at most 0 violations |  | routed controller | flow, lerbridgeadc | yes |
+| dac_node_min | -5.733 | -6.185 | -8.263 | at least -100 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| vdac_ratio | 0.1351 | 0.1429 | 0.1719 | at most 0.5 % | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
+| comparator_window_msel20 |  |  | -0.00058 | at least 0 mV | MSEL 20 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
 | vdacgen_settle | 13.94 | 15.85 | 11.88 | at most 50 us | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
-| vdacgen_ratio (own row) | 0.05409 | 0.02092 | 0.01593 | at most 0.5 % | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
+| vdacgen_ratio | 0.05409 | 0.02092 | 0.01593 | at most 0.5 % | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
 
 The rows not met, with the reason for each:
 
@@ -267,15 +273,25 @@ Calibration).
 
 ## Energy
 
-The energy bench converts 1.03 % at MSEL 31 and tt with the whole converter, the synthesised
-controller included as kit transistors, and integrates the power into the VH and VDD pins from PD
-falling to DONE rising. It reads 1.075 nJ a conversion (code 766, CI's run of commit c5e9604,
-schematic with the extracted V_DAC generator), against the limit of 2.5 nJ. The bench's IBIAS
-mirror sits on VDD, so the 100 nA bias and the mirror's own reference branch are included, about
-0.01 nJ of it.
+The energy bench converts 1.03 % at MSEL 31 and tt and integrates the power into the supplies from
+PD falling to DONE rising, in two runs. The first runs the whole converter with the controller in
+Icarus and meters VH and VDD, which counts the bridge, the analog blocks and the line buffers and
+level shifters. The second runs the synthesised controller alone as kit transistors, with the
+comparator's decisions of the first run, and meters only its own supply. The bench's IBIAS mirror
+sits on VDD, so the 100 nA bias and the mirror's reference branch are included in the first part,
+about 0.01 nJ of it.
 
-The split below is the design estimate, not a measurement. It adds up to 1.69 nJ, more than the
-bench measures, so at least one of its parts is pessimistic, and no simulation has said which.
+| Part | Energy | Source |
+|---|---|---|
+| whole circuit, controller in Icarus | 0.903 nJ | CI's run of commit 2e23b7c |
+| synthesised controller | 0.115 nJ | the bench's command run again on that run's netlist |
+| total | 1.018 nJ | against the limit of 2.5 nJ |
+
+In CI's run the controller part stopped while the supplies ramped, so the figure comes from the
+bench run again by hand with the controller part at the tolerances now committed (README,
+Results). The split of the first part among the blocks below is the design estimate, not a
+measurement. It adds up to 1.54 nJ, more than the 0.903 nJ measured, so at least one of its parts
+is pessimistic, and no simulation has said which.
 
 | Part | Estimate |
 |---|---|
@@ -284,8 +300,6 @@ bench measures, so at least one of its parts is pessimistic, and no simulation h
 | V_DAC rail and unary DAC | 0.51 nJ |
 | buffer and bias | 0.52 nJ |
 | comparator, level shifters, drivers and buffers | 0.12 nJ |
-| controller | 0.15 nJ |
-| total | 1.69 nJ |
 
 ## Noise
 
@@ -293,7 +307,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 this clocked converter is estimated block by block. The model bench runs a .noise analysis of
 each block at its operating point in the phase that matters and hands the result to the model as
 a Gaussian source, drawn once a sample or once a decision. Every figure in this table is such an
-estimate from .noise, in uV rms at the node named (model bench, CI's run of commit c5e9604).
+estimate from .noise, in uV rms at the node named (model bench, CI's run of commit 2e23b7c).
 
 | Block | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -311,9 +325,10 @@ harmonics included. At OSR 4 it sums each group of four conversions.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNR at OSR 1 (dB) | 52.8 | 53.7 | 52.3 |
-| SNR at OSR 4 (dB) | 58.5 | 59.5 | 58.1 |
-| noise and distortion at OSR 1 (LSB rms) | 0.81 | 0.73 | 0.86 |
+| SNR at OSR 1 (dB) | 53.0 | 53.9 | 52.2 |
+| SNR at OSR 4 (dB) | 58.8 | 59.5 | 58.1 |
+| noise and distortion at OSR 1 (LSB rms) | 0.80 | 0.71 | 0.87 |
+| VEX at the sample (V) | 3.174 | 2.877 | 3.469 |
 
 Both meet their limits at every corner (see Results). The noise and distortion line follows from
 the SNR and the sine's 354 LSB rms, and includes the 0.29 LSB rms of quantisation. The comparator
@@ -325,7 +340,7 @@ good as the .noise estimates behind them, and no transistor run has measured noi
 
 The V_DAC generator is the drawn core. It measures 190.8 um by 300.3 um (57,302 um2), passes the
 kit's KLayout DRC with no error and matches its schematic in LVS, 51 devices and 11 ports
-(vdacgen, CI's run of commit c5e9604). The density and antenna rules were not run on it. The other
+(vdacgen, CI's run of commit 2e23b7c). The density and antenna rules were not run on it. The other
 analog blocks are not drawn yet, so their area is an estimate. `make datasheet` sums the device
 area of each block from its netlist (capacitor and resistor plate area, and the gate, source and
 drain area of each transistor) and scales it by 2.04, the ratio of the drawn generator's area to
@@ -337,16 +352,16 @@ transistors, such as the 81 level shifters and the comparator, this estimate is 
 | bdc_vdacgen | 1 | 28,054 | 57,302 | drawn |
 | bdc_cdac | 2 | 18,573 | 37,936 | estimate |
 | bdc_sampler | 1 | 6,936 | 14,167 | estimate |
-| bdc_oneshot | 1 | 979 | 1,999 | estimate |
+| bdc_oneshot | 1 | 984 | 2,010 | estimate |
 | bdc_bias | 1 | 757 | 1,545 | estimate |
 | bdc_comparator | 1 | 725 | 1,481 | estimate |
 | bdc_levelshift | 81 | 701 | 1,432 | estimate |
 | sg13g2_buf_1 | 8 | 58 | 58 | standard cell |
-| bdc_ctrl | 1 | | 36,218 | placed and routed |
-| total | | | 152,138 | |
+| bdc_ctrl | 1 | | 29,287 | placed and routed |
+| total | | | 145,218 | |
 
-The controller's figure is its own routed block, 190.31 um square, from the router's log in
-the flow bench (CI's run of commit c5e9604). Its standard cells take 10,681 um2 of it, 48 % of
+The controller's figure is its own routed block, 171.13 um square, from the router's log in
+the flow bench (CI's run of commit 2e23b7c). Its standard cells take 7,971 um2 of it, 49 % of
 the core. The total of about 0.15 mm2 leaves out the wiring between the blocks.
 
 The drawn generator, from `make layout`:
@@ -355,21 +370,20 @@ The drawn generator, from `make layout`:
 
 ## Plots
 
-Every plot is made by `make datasheet` from CI's run of commit c5e9604, and each names its run
+Every plot is made by `make datasheet` from CI's run of commit 2e23b7c, and each names its run
 and source in its bottom line.
 
 The ramp plot shows the 16-point input ramp at MSEL 31 and tt, each transistor and model code
-against the nominal code for a range of 2.06 % and its error. Point 1 (-1.73 %) is missing,
+against the nominal code for a range of 2.06 % and its error. Point 7 (-0.13 %) is missing,
 because its transistor run stopped. The transistors have a gain error of about -0.7 %, from
-3.1 LSB above nominal at -2 % to 4.1 LSB below it at +2 %. The model reads further out at both
-ends, 6.1 LSB above and 7.1 LSB below, so its gain is about 0.6 % lower than the transistors'
-and it misses them by 3 LSB at -2 % and +2 %.
+3.1 LSB above nominal at -2 % to 4.1 LSB below it at +2 %. The model follows them within 1 LSB
+at every point that ran.
 
 ![Ramp transfer and code error](datasheet_ramp.png)
 
 The spectrum plot shows the model's 1024 codes of the full-scale sine at tt and OSR 1, each bin
 against a full-scale sine. The floor is flat at about 82 dB below full scale a bin, and the
-harmonics sit in it (the third is 78.6 dB down and the fourth 75.1 dB), so noise and not
+harmonics sit near it (the third is 76.6 dB down and the fifth 79.7 dB), so noise and not
 distortion sets the SNR.
 
 ![Model spectrum of the full-scale sine](datasheet_spectrum.png)

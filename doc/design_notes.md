@@ -272,11 +272,14 @@ first run. The second part must read the same code. The split was checked on the
 commit c5e9604: the parts read 0.9014 nJ and 0.1724 nJ (after taking out 6 pJ of the IBIAS mirror
 that the second run's meter also saw), 1.0738 nJ against 1.0748 nJ for the single run in CI's
 run of that commit. The controller part then took 64 CPU minutes at reltol 1e-4 and trtol 3.
-Since only supply charge is wanted there, it now runs at ngspice's default tolerances
+Since only supply charge is wanted there, it was tried at ngspice's default tolerances
 (reltol 1e-3, trtol 7). That took 26 CPU minutes and read 0.1871 nJ, 8.5 % high on the part and
-1.4 % on the total, which errs on the safe side of a maximum. With the 57-flip-flop controller
-(above) the part reads 0.1126 nJ at the tight tolerances in 48 CPU minutes and 0.1164 nJ at the
-defaults in 20, and the analog part takes about 5.
+1.4 % on the total. With the 57-flip-flop controller (above) the part read 0.1126 nJ at the tight
+tolerances in 48 CPU minutes and 0.1164 nJ at the defaults in 20. In CI's run of commit 2e23b7c,
+though, the part stopped at 0.38 us, while the supplies ramp, after warnings of a singular matrix
+at a gate's inner node; an rshunt of 1 TOhm stopped at the same instant. It now runs at
+reltol 1e-3 with trtol 3: the same deck went to the end in 27 CPU minutes on a loaded machine and
+read 0.1153 nJ, 2.4 % above the tight figure, which errs on the safe side of a maximum.
 
 **Offset sample 3 stopped at 48.9 us** in the bit cycles in CI's run of commit 5619226. In the
 full run of commit 34fec51 all eight samples ran to the end (0 to 14 LSB). The shorted inputs
@@ -311,6 +314,21 @@ limit as a stand-in, from the run folder of that CI run:
 | trim, ss_cold, sample 2 | same deck, 50 ns limit | stopped at 48.93 us, in the first conversion's bits | |
 | trim, ss_cold, sample 2 | same deck, 25 ns limit | 509, then 512 with B_OS written, 0 LSB | 9.7 min |
 
+**The snap node now carries 10 fF.** A clean-clone run of `.ci/run` on commit a526293, stopped
+after 36 minutes for the next commit, lost ramp point 8 at 9.485 us and ratiometric at tt at
+69.47 us, both in a one-shot snap, and ripple at ss_cold at 51.65 us in a bit decision. With 8 fF
+of MIM beside the 2 fF wire on the node running, the snap loop switches more slowly, and three
+decks that had stopped in a snap went to the end: ramp point 8 of that run (code 545, 0.1 LSB from
+nominal), and ramp point 1 (code 84, VEX high for 169.8 ns) and trim at ss_cold, sample 2 (509,
+then 512) of CI's run of commit c5e9604. The pulse bench then reads 170.0 ns at tt instead of
+169.3 ns, and at ss_cold the shortest pulse is 51.6 ns (limit 60) instead of 49.95 ns. Stops in
+the bit decisions, where the comparator's latch regenerates from a small residue, remain. In
+CI's run of commit 2e23b7c, which has the capacitor, no run stopped in a snap, and in every
+convert run VEX stayed high within 0.3 ns of the others at its corner (169.8 to 169.9 ns at tt,
+182.6 to 182.9 ns at ss_cold, 159.8 to 159.9 ns at ff_hot). Two runs stopped in a bit decision,
+ramp point 7 at 48.00 us and ratiometric at ss_cold at 53.47 us. The same ramp deck with a 50 ns
+step limit reads 479, 0.1 LSB from nominal (5.3 CPU minutes).
+
 **Ripple at ss_cold stopped on "time reversal in Icarus Shim VPI"** in CI's runs of commits
 5619226 and 9148af7. The run itself went to the end: ngspice's d_cosim shim prints this error when
 the analog side rejects a step after the digital side has already moved on, here by 0.14 ns at
@@ -322,20 +340,56 @@ reversal depends on the exact time steps. In CI's run of commit c5e9604 it came 
 the extracted V_DAC generator, CI's run of commit c5e9604, read from its waveforms). The clean
 conversion reads 765 and the rippled one 768, with a VH edge 9.6 ns before the samplers open.
 With the ripple on VH alone the rippled code is again 768 (edge 6.8 ns before, working-tree run),
-and on VDD alone 766, so VH carries it. Two attempts are recorded so far:
+and on VDD alone 766, so VH carries it. Three attempts are recorded:
 
 1. CI's runs of 5619226 and 9148af7: no figure, the run was read as failed (above).
 2. The Z load capacitors of the kickback repair: 3 LSB at ss_cold, 1 LSB at tt, 0 at ff_hot.
+3. Wider input switches on a sharp gate edge, below: 2 LSB at ss_cold, 1 LSB at tt and ff_hot,
+   in a working copy. The change is kept on the branch ripple-input-switches and is not yet in
+   the netlist that CI runs, because it has not had a full CI run. CI's run of commit 2e23b7c,
+   without it, reads 3 LSB at ss_cold, 2 LSB at tt (a run read as failed, see above) and 1 LSB at
+   ff_hot.
 
-A 50 mV VH step 7 ns before the samplers open would need the input and C_EXS paths to differ by
-about a factor of two in time constant to give 0.4 % of code, and the block runs put them within
-1.16 at ss_cold. The cause is not found yet, and the row stays pending.
+For the third attempt both conversions of the ss_cold deck (copied from CI's run of c5e9604) were
+probed. The shift is in the sample. With the ripple stopped 100 ns after the samplers open the
+code is again 768, and the held Y_P - Y_N over EXS is 1.0288 % in the clean conversion and
+1.0402 % in the rippled one. That is 1.1 % of the sampled difference, which at three-quarter
+scale is 2.8 LSB. (Earlier we counted the error against the code from zero, not from mid-scale,
+and asked for only 0.4 %.) The input pins and C_EXS follow the VH step about alike. The error is
+made in the switches. At ss_cold the selection switch and the sampler have about 0.35 V of
+overdrive, and at the P input, 30 mV above the N input, they add up to 666 Ohm against 600 Ohm.
+The step drives a common-mode current of a few microamps through both sides into C_S just before
+the sample, and the difference of the two drops (0.23 mV just before the samplers open) is held
+as signal. The samplers also opened on the shifter's slow edge about 4 ns before C_EXS, which added
+to it.
+
+On the branch the selection switches are 40u and the samplers 48u, twice the first sizes. The
+samplers open on a two-inverter buffer on VH about 0.6 ns before C_EXS, and the N side's selection
+gates have their own inverters on VH so they follow a VH step as the P gate does. The dummies are
+30u, which keeps the sampled gain within 0.05 % of the first sizes at every corner. In a block
+bench (sampler, shifters, extracted generator, bridge and decap) a 50 mV VH drop 2 ns to 40 ns
+before the samplers open moves the held ratio by at most 1.0 LSB at ss_cold, against 2.4 LSB
+before, and 0.8 LSB at tt and 0.9 LSB at ff_hot, against 1.4 and 1.3 LSB. Twice the width again
+gained only 0.15 LSB, because the input pins then lag C_EXS more. In the ss_cold ripple deck the
+held ratio moves by 0.38 % and the codes read 765 and 767. About half of that is the last
+decisions. With the ripple only up to the sample, or only after it, each run reads 766, and after
+the sample the residues on Z move by at most 20 uV. The sign-off's ripple run at ss_cold printed
+the Icarus shim's time reversal (at 67.5 us and 107.5 us) and went to the end. The same deck with
+a 50 ns step limit reads 765 and 766, 1 LSB. At tt and ff_hot both read 1 LSB, but with the
+edge 21 ns and 27 ns before the samplers open, because those runs were made before the snap
+capacitor. The branch's convert runs read the window at ff_hot 0.4 to 0.6 uV lower than before,
+its ratiometric stand-in at ss_cold (50 ns limit) 2 LSB, and its trim at tt moved sample 1's raw
+offset from +11 to -12 LSB (residual 0 LSB); ramp, energy, offset, pulse, stability, model and
+the other trim and ratiometric runs were not run on it.
 
 At tt and ff_hot the bench misses its aim: the edge it places 8 ns before the predicted opening
 moves the opening itself. VDD steps by 50 mV there, the one-shot's threshold follows VDD, and the
 second pulse ends 13 to 14 ns before the first one did, so the edge falls just after the samplers
 open and the bench prints the edge before it (494 ns). Only ss_cold, where the pulse moved less,
-has the edge where the bench means it to be.
+had the edge where the bench means it to be. Those early ends were the solver's (see Simulation
+time). With the snap capacitor (Runs that stop) the edge falls 7.0 ns, 9.0 ns and 8.0 ns before
+the samplers open at tt, ss_cold and ff_hot (CI's run of commit 2e23b7c), and tt now reads
+2 LSB (766, then 768) where it read 1 LSB with the edge after the opening.
 
 ## Comparator kickback on Z
 
@@ -437,4 +491,6 @@ the threshold as proportional to X_P - X_N. Against the transistor codes of CI's
 from its 50 ns stand-in), the model now differs by 1 LSB at five points and agrees at the other
 eleven, and the ramp bench itself (working tree, tt) read model errors of 1, 1 and 0 LSB at
 points 0, 13 and 15. The block runs take about 20 CPU seconds a ramp point, of which the previous
-decision takes 1.5 s.
+decision takes 1.5 s. In CI's run of commit 2e23b7c the model read 0 or 1 LSB from the transistors
+at the 15 points that ran. Point 7 stopped in ngspice, so the row stays pending as a tool item,
+and the model's 479 there equals the transistors' 50 ns stand-in.
