@@ -27,7 +27,8 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 ## Results
 
 Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as `.ci/run`
-ran them in a clean clone of commit 2e23b7c, except energy (see below the table). Every analog
+ran them in a clean clone of commit 2e23b7c, except energy, which comes from the same run of
+commit 7e0faac (see below the table). Every analog
 block is simulated as hand-written transistors with estimated wire loads (the schematic), except
 the V_DAC generator, which every bench simulates from its drawn layout, extracted by Magic. SNR
 comes from the real-number model with parameters from block simulations at each corner. A row not
@@ -63,11 +64,11 @@ ss_cold and ff_hot.
 
 The energy bench runs in two parts: the whole circuit with the controller in Icarus, then the
 synthesised controller alone as kit transistors with the comparator's decisions of the first part
-(doc/design_notes.md, section on runs that stop). In CI's run of commit 2e23b7c the first part
-read 0.903 nJ, and the second stopped at 0.38 us at the trtol of 7 it then used, so the row was
-not judged there. The figure in the table comes from the bench's own command run again by hand
-on that run's netlist and header, with the second part at trtol 3 as committed since; its first
-part read the same 0.9027 nJ to the last digit.
+(doc/design_notes.md, section on runs that stop). In CI's run of commit 2e23b7c the second part
+stopped at 0.38 us at the trtol of 7 it then used. A clean-clone run of `.ci/run` on commit
+7e0faac, with the second part at trtol 3, read the figure in the table (1.01804 nJ) and
+reproduced every other figure and stop of that run; lerbridgeadc ended SIGNOFF OPEN with exactly
+the pending rows, vdacgen SIGNOFF PASS, and all four faults were caught.
 
 "Stopped in ngspice" marks a run that ended on "timestep too small": ngspice retries a rejected
 step from the Newton iterate that failed, and the kit's PSP devices are evaluated there, so a run
@@ -108,19 +109,19 @@ that everything that failed is on the pending list.
 
 ## Simulation time
 
-The whole of `.ci/run` in a clean clone of commit 2e23b7c took 60 minutes and 323 CPU minutes
-(`time`'s real and user time) on the eight cores of this machine. That is over the 45 minutes and
-300 CPU minutes that CI should keep to, and the run is not a clean measure of it: two to five
-other simulations shared the machine throughout, and the energy bench's controller part stopped
-at 0.38 us (see Results), which saved it about 20 CPU minutes. The energy bench, at 73 minutes
+The whole of `.ci/run` in a clean clone of commit 7e0faac took 48 minutes and 348 CPU minutes
+(`time`'s real and user time) on the eight cores of this machine, with nothing else running. That
+is over the 45 minutes and 300 CPU minutes that CI should keep to. The energy bench, at 73 minutes
 the longest run of CI's run of commit c5e9604, now runs in two parts, which took 26 CPU minutes
-together when the bench was run again by hand (about 5 for the circuit, 21 for the controller). A conversion with the controller in d_cosim took 258 CPU seconds at tt with few other
-runs on the machine (xtrtol 3; xtrtol 4 takes 7 % fewer time points), about the budget of 4
-minutes, and 5.8 minutes a run in CI's run (doc/design_notes.md, section on simulation time).
+together when the bench was run again by hand (about 5 for the circuit, 21 for the controller).
+A conversion with the controller in d_cosim took 258 CPU seconds at tt with few other runs on the
+machine (xtrtol 3; xtrtol 4 takes 7 % fewer time points), about the budget of 4 minutes
+(doc/design_notes.md, section on simulation time).
 
-The split by bench is each run's wall time from its run folder in that run. With the machine
-overloaded these add up to 429 minutes against 323 CPU minutes, so they overstate CPU time by
-about a third. The vdacgen configuration and the planted faults add about 4 minutes.
+The split by bench below is each run's wall time from its run folder in CI's run of commit
+2e23b7c, while two to five other simulations shared the machine. These add up to 429 minutes
+against 323 CPU minutes, so they overstate CPU time by about a third. The vdacgen configuration
+and the planted faults add about 4 minutes.
 
 | Bench | Runs in CI | Minutes a run | Minutes |
 |---|---|---|---|
