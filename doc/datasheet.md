@@ -248,25 +248,31 @@ and the wire over the divider node (vdacgen_ratio).
 
 The rows not met, with the reason for each:
 
-- ramp_code_error, model_agreement. Ramp point 1 stopped at 9.48 us on "timestep too small",
-  where the one-shot's ramp reaches its threshold ("Design notes", section Runs that stop). Its
-  deck rerun with a 50 ns step limit reads 84, 2.8 LSB from nominal. The other 15 points meet
-  ramp_code_error, but the model misses the transistors by 3 LSB at both
-  ends of the ramp, because its comparator coupling from the block run (0.57 mV of kick) is
-  larger than in the conversion (0.23 mV) for a reason not found yet ("Design notes", section
-  Model against the transistors).
-- comparator_window, comparator_window_msel20. At ff_hot, Z dips 0.6 uV under ground at Connect
-  while the closed reset holds it, when the zrst buffer switches. Three attempts and the Z load
-  capacitors are recorded in "Design notes", section Accuracy repairs of the first whole circuit.
-- ratiometric, ratiometric_stretch. The ss_cold run stopped at 49.8 us on "timestep too small".
-  tt and ff_hot read 1 LSB, and the ss_cold deck rerun with a 50 ns step limit reads 3 LSB, which
-  meets the limit of 4 but not the stretch goal of 2.
-- supply_ripple. The ss_cold run went to the end but printed a time reversal in the Icarus shim
-  of d_cosim at 112.5 us, so it is read as failed. Its waveforms read 3 LSB, from the ripple on
-  VH, for a cause not found yet ("Design notes", section Runs that stop).
-- trimmed_offset. Sample 2 at ss_cold stopped at 69.5 us on "timestep too small" at the decap
-  node. The five other runs read 0 LSB, and that deck rerun with a 25 ns step limit reads 0 LSB
-  as well.
+- ramp_code_error, model_agreement. Ramp point 7 stopped in ngspice at 48.00 us in a bit decision,
+  on "timestep too small" ("Design notes", section Runs that stop). The other 15 points meet
+  ramp_code_error (4.1 LSB worst, at +2 %), and the model agrees with them within 1 LSB. Point 7's
+  own deck rerun with a 50 ns step limit reads 479, 0.1 LSB from nominal, and the model reads 479
+  there too.
+- comparator_window, comparator_window_msel20. At ff_hot the window reads -0.00053 to -0.00062 mV
+  at MSEL 12 and 31 and -0.00058 mV at MSEL 20: at 85 C Z already rests 0.3 to 0.4 uV under
+  ground behind the closed reset and dips about 0.26 uV more as zrst falls. tt and ss_cold read
+  +0.00005 to +0.00022 mV. Four attempts are recorded in "Design notes", section Accuracy repairs
+  of the first whole circuit.
+- energy. The controller part of this run stopped at 0.38 us while the supplies ramped, so the
+  table has no figure. The row is met in the later run given under Energy (1.018 nJ against
+  2.5 nJ) and is not in signoff/pending.
+- ratiometric, ratiometric_stretch. The ss_cold run stopped in ngspice at 53.47 us in a bit
+  decision, on "timestep too small". tt shifts 1 LSB and ff_hot 0 LSB. No rerun of that deck is
+  recorded. The stand-in is the ss_cold deck of CI's run of commit c5e9604, which stopped at
+  49.84 us: rerun with a 50 ns step limit it reads 980 and 983, a shift of 3 LSB, which meets the
+  limit of 4 but not the stretch goal of 2.
+- supply_ripple. The ss_cold run reads 3 LSB against 2 (765, then 768), with a VH edge about 9 ns
+  before the samplers open: the step drives a common-mode current through the unequal input
+  switches just before the sample, and the difference of the two drops is held as signal
+  ("Design notes", section Runs that stop). ff_hot reads 1 LSB. The tt run went to the end and
+  read 2 LSB (766, then 768), but printed a time reversal in the Icarus shim of d_cosim at
+  112.5 us, so it is read as failed. Wider input switches with sharper gate edges read 2 LSB at
+  ss_cold in a working copy and are not yet in the netlist.
 
 The offset across ranges is a further open item of the project, outside the limits file (see
 Calibration).
