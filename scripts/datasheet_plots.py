@@ -2,7 +2,6 @@
 """Plots and tables of doc/datasheet.md, from a finished signoff run."""
 
 import argparse
-import csv
 import hashlib
 import itertools
 import json
@@ -20,7 +19,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import figures  # noqa: E402
 import ramp  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 
@@ -55,9 +53,12 @@ DEVICE_PARAMETERS = re.compile(r"(\w+)=(\S+)")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-CAUSE = re.compile(r"timestep too small|time reversal", re.I)
-STOPPED = re.compile(r"timestep too small|time reversal|aborted|\berror\b|failed|exited with",
-                     re.I)
+
+# signoff's spec/table.md
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+TABLE_RULE = "|---|---|---|---|---|---|---|---|"
+TABLE_COLUMNS = ["about", "limit", "worst", "unit", "where", "least", "greatest", "status"]
+UNESCAPED_PIPE = re.compile(r"(?<!\\)\|")
 
 
 class RunError(Exception):
@@ -80,18 +81,6 @@ def load_report(run):
     if not isinstance(report, dict) or "checks" not in report:
         raise RunError(f"{run / 'report.json'}: not a signoff report")
     return report
-
-
-def recorded(run):
-    """Every value in the run's values.csv, by row and place."""
-    path = run / "spec" / "values.csv"
-    values = {}
-    for line in csv.DictReader(read_text(path).splitlines()):
-        try:
-            values[(line["row"], line["where"])] = float(line["value"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise RunError(f"{path}: bad line {line}") from error
-    return values
 
 
 def run_label(run, report, words="signoff run"):
@@ -145,79 +134,47 @@ def printed(text, name, path):
     return value
 
 
+def prints(text, name):
+    return re.search(rf"^{name}\s*=", text, re.M) is not None
+
+
 # ramp
 
-def stop_in(folder):
-    """The line of a run's logs that says why it stopped, or None."""
-    logs = sorted(folder.glob("*.log"))
-    for pattern in (CAUSE, STOPPED):
-        for path in logs:
-            for line in path.read_text(errors="replace").splitlines():
-                if pattern.search(line):
-                    return line.strip()
-    return None
-
-
-def ramp_points(run):
-    """Each ramp point's imbalance, transistor code, model code and nominal code as ramp.py
-    printed them, and the steps whose runs stopped. The model's code is None in a run from
-    before the model."""
-    values = recorded(run)
+def ramp_points(run, report):
+    """Each ramp step as its run printed it, and the steps whose run printed no code. A run can
+    print its transistor code and still fail in the model, so the model's code may be None."""
     folders = {}
-    for folder in (run / "spec" / "ramp").glob("*_ramp_step_*"):
-        match = re.fullmatch(r"(\w+?)_ramp_step_(\d+)", folder.name)
-        if match and match.group(1) == "tt":
-            folders[int(match.group(2))] = folder
+    for folder in (run / "spec" / "ramp").glob("tt_ramp_step_*"):
+        match = re.fullmatch(r"tt_ramp_step_(\d+)", folder.name)
+        if match:
+            folders[int(match.group(1))] = folder
     missing = [step for step in range(ramp.POINTS) if step not in folders]
     if missing:
         raise RunError(f"{run / 'spec' / 'ramp'}: no run of ramp step {missing[0]}")
 
-    points, stopped = [], []
+    points, without = [], []
     for step in range(ramp.POINTS):
         path = folders[step] / "command.log"
         text = read_text(path)
-        stop = stop_in(folders[step])
-        if stop and not re.search(r"^imbalance_pct\s*=", text, re.M):
-            stopped.append((step, ramp.imbalance_of(step), stop))
+        if not prints(text, "code"):
+            without.append({"step": step, "imbalance": ramp.imbalance_of(step)})
             continue
-        imbalance = printed(text, "imbalance_pct", path) / 100
         code = printed(text, "code", path)
-        error = printed(text, "code_error_lsb", path)
-        model = None
-        if re.search(r"^model_", text, re.M):
-            model = printed(text, "model_code", path)
-            if abs(abs(model - code) - printed(text, "model_error_lsb", path)) > 1e-3:
-                raise RunError(f"{path}: model code {model:g} and code {code:g} do not give "
-                               f"the model error printed")
-
-        # the printed point must be the one the step stands for, and the one signoff recorded
-        if abs(imbalance - ramp.imbalance_of(step)) > 1e-6:
-            raise RunError(f"{path}: imbalance {imbalance:.4%} for step {step}")
-        imbalance = ramp.imbalance_of(step)
-        nominal = figures.nominal_code(imbalance)
-        if abs(abs(code - nominal) - error) > 1e-3:
-            raise RunError(f"{path}: code {code:g} is {code - nominal:.4g} from nominal, "
-                           f"but the error printed is {error:g}")
-        key = ("ramp_code_error", f"tt ramp_step={step}")
-        if key in values and abs(values[key] - error) > 1e-3:
-            raise RunError(f"{path}: error {error:g} against {values[key]:g} in values.csv")
-        points.append({"imbalance": imbalance, "code": code, "nominal": nominal,
-                       "error": code - nominal, "model_code": model,
+        nominal = printed(text, "nominal_code", path)
+        model = printed(text, "model_code", path) if prints(text, "model_code") else None
+        points.append({"step": step, "imbalance": printed(text, "imbalance_pct", path) / 100,
+                       "code": code, "nominal": nominal, "error": code - nominal,
+                       "model_code": model,
                        "model_error": None if model is None else model - nominal})
-
-    with_model = [point["model_code"] is not None for point in points]
-    if any(with_model) and not all(with_model):
-        raise RunError(f"{run}: model codes at {sum(with_model)} of {len(points)} ramp points")
-    if len({point["code"] for point in points}) < 2:
-        raise RunError(f"{run}: fewer than two ramp points with different codes")
-    return points, source_of(folders.values()), stopped
+    reasons = {"transistors": item_text(run, report, "ramp_code_error"),
+               "model": item_text(run, report, "model_agreement")}
+    return points, without, reasons, source_of(folders.values())
 
 
 # pulse
 
 def pulse_widths(run):
-    """Pulse width at each trim code and corner, from the pulse deck's printed figures."""
-    values = recorded(run)
+    """Pulse width at each trim code and corner, as the pulse deck printed it."""
     widths = {}
     folders = []
     for corner in CORNERS:
@@ -225,21 +182,7 @@ def pulse_widths(run):
         path = folder / "run.log"
         text = read_text(path)
         folders.append(folder)
-        widths[corner] = {}
-        for name, code in PULSE_CODES.items():
-            width = printed(text, name, path)
-            if width <= 0:
-                raise RunError(f"{path}: {name} is {width:g}")
-            widths[corner][code] = width
-
-    # where signoff recorded the same figure, both must agree
-    for row, figure in (("pulse_shortest", "width_min_ns"), ("pulse_longest", "width_max_ns"),
-                        ("pulse_nominal", "width_nominal_ns")):
-        for corner in CORNERS:
-            value = values.get((row, corner))
-            if value is not None and abs(value - widths[corner][PULSE_CODES[figure]]) > 1e-3:
-                raise RunError(f"{run}: {row} at {corner} is {value:g} in values.csv and "
-                               f"{widths[corner][PULSE_CODES[figure]]:g} in the run log")
+        widths[corner] = {code: printed(text, name, path) for name, code in PULSE_CODES.items()}
     return widths, source_of(folders)
 
 
@@ -272,8 +215,7 @@ def model_codes(path, count):
 
 
 def spectrum(codes, cycles):
-    """Power of each bin up to half the conversion rate in dB below a full-scale sine, and the
-    SNR as the model bench defines it: the sine's bin over every other bin but DC."""
+    """Power of each bin up to half the conversion rate in dB below a full-scale sine."""
     codes = np.asarray(codes, dtype=float)
     count = codes.size
     if not 0 < cycles < count / 2 or math.gcd(count, cycles) != 1:
@@ -282,16 +224,11 @@ def spectrum(codes, cycles):
     # one-sided, so every bin but DC and the last carries both halves
     power[1:(count + 1) // 2] *= 2
     full_scale = (512 * count / 2) ** 2 * 2
-    noise = power[1:].sum() - power[cycles]
-    if noise <= 0:
-        raise RunError("no noise at all in the codes")
-    decibels = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
-    return decibels, 10 * math.log10(power[cycles] / noise)
+    return 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
 
 
 def model_run(run, corner):
-    """The model bench's parameters, printed figures and sine codes at one corner. The SNR at
-    OSR 1 and 4 is measured again from the codes and must match what the bench printed."""
+    """The model bench's parameters, printed figures and sine codes at one corner."""
     folder = run / "spec" / "model" / corner
     path = folder / "command.log"
     text = read_text(path)
@@ -315,14 +252,8 @@ def model_run(run, corner):
         raise RunError(f"{folder / 'model.params'}: {sided[0]} sets one side or one element")
 
     codes = model_codes(folder / "sine_codes.txt", model_bench.CONVERSIONS)
-    decibels, snr = spectrum(codes, model_bench.CYCLES)
-    _, snr_osr4 = spectrum(codes.reshape(-1, model_bench.OVERSAMPLING).sum(axis=1),
-                           model_bench.CYCLES)
-    for name, value in (("snr_db", snr), ("snr_osr4_db", snr_osr4)):
-        if abs(value - found[name]) > 0.01:
-            raise RunError(f"{path}: {name} {found[name]:g}, but the codes give {value:.4g}")
     return {"folder": folder, "printed": found, "parameters": parameters, "codes": codes,
-            "spectrum": decibels}
+            "spectrum": spectrum(codes, model_bench.CYCLES)}
 
 
 def range_capacitance(parameters, msel):
@@ -511,76 +442,62 @@ def controller_area(run):
 # results of every row
 
 def configuration(path):
-    """Corners, benches and rows of a signoff configuration with its included limits file."""
+    """Rows and library cells of a signoff configuration with its included limits files."""
     with open(path, "rb") as stream:
         own = tomllib.load(stream)
-    with open(ROOT / own["include"], "rb") as stream:
-        limits = tomllib.load(stream)
-    corners = [corner["name"] for corner in limits["corner"]]
-    benches = {bench["name"]: bench for bench in limits.get("bench", []) + own.get("bench", [])}
-    rows = limits.get("spec", []) + own.get("spec", [])
-    cells = own.get("library", {}).get("cells", [])
-    return corners, benches, rows, cells
+    included = own.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        with open(ROOT / name, "rb") as stream:
+            rows += tomllib.load(stream).get("spec", [])
+    rows += own.get("spec", [])
+    return rows, own.get("library", {}).get("cells", [])
 
 
-def row_runs(row, corners):
-    """(corner, folder name, place in values.csv) of every run a row judges."""
-    at = row.get("at", {})
-    choices = [value if isinstance(value, list) else [value] for value in at.values()]
-    runs = []
-    for corner in row.get("corners", corners):
-        for combination in itertools.product(*choices):
-            folder = corner + "".join(f"_{key}_{value}" for key, value in zip(at, combination))
-            where = " ".join([corner] + [f"{key}={value}" for key, value in zip(at, combination)])
-            if row.get("samples"):
-                for sample in range(1, row["samples"] + 1):
-                    runs.append((corner, f"{folder}_sample_{sample}", f"{where} sample {sample}"))
-            else:
-                runs.append((corner, folder, where))
-    return runs
+def spec_report(run, report):
+    """The spec check's items by row name, and its notes."""
+    path = run / "report.json"
+    spec = report["checks"].get("spec") if isinstance(report["checks"], dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise RunError(f"{path}: no checks.spec.items")
+    items = {}
+    for item in spec["items"]:
+        if not (isinstance(item, dict) and all(isinstance(item.get(key), str)
+                                               for key in ("name", "status", "text"))):
+            raise RunError(f"{path}: a spec item without name, status and text: {item}")
+        items[item["name"]] = item
+    notes = spec.get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise RunError(f"{path}: checks.spec.notes is not a list of lines")
+    return items, notes
 
 
-def run_values(folder, name):
-    """Every value printed under the name in the run's logs, or the line that says why the run
-    stopped."""
-    for log in ("post.log", "command.log", "run.log"):
-        path = folder / log
-        if not path.is_file():
-            continue
-        text = path.read_text()
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-        if found:
-            try:
-                values = [float(value) for value in found]
-            except ValueError as error:
-                raise RunError(f"{path}: {name} is not a number") from error
-            if not all(math.isfinite(value) for value in values):
-                raise RunError(f"{path}: {name} is not finite")
-            return values, None
-    stop = stop_in(folder)
-    if stop:
-        return [], stop
-    raise RunError(f"{folder}: no {name} printed and no stop in its logs")
+def item_text(run, report, name):
+    """What signoff wrote about a row, or "no value" where it wrote nothing."""
+    items, _ = spec_report(run, report)
+    return items.get(name, {}).get("text") or "no value"
 
 
-def worst(row, values):
-    """The value with the least margin to the row's limits."""
-    low, high = row.get("min", -math.inf), row.get("max", math.inf)
-    return min(values, key=lambda value: min(value - low, high - value))
-
-
-def judged(row, values, stops):
-    """pass or fail as signoff judges a row, for the stretch rows that its report leaves out."""
-    if stops or not values:
-        return "error"
-    value = worst(row, values)
-    return "pass" if row.get("min", -math.inf) <= value <= row.get("max", math.inf) else "fail"
+def spec_table(run):
+    """The lines of signoff's spec/table.md, each as a dict of its columns."""
+    path = run / "spec" / "table.md"
+    lines = read_text(path).splitlines()
+    if lines[:2] != [TABLE_HEADER, TABLE_RULE]:
+        raise RunError(f"{path}: not signoff's table of rows")
+    found = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = UNESCAPED_PIPE.split(line)
+        if len(cells) != len(TABLE_COLUMNS) + 2 or cells[0] or cells[-1]:
+            raise RunError(f"{path}:{number}: not a line of {len(TABLE_COLUMNS)} columns")
+        found.append(dict(zip(TABLE_COLUMNS, (cell.strip().replace("\\|", "|")
+                                             for cell in cells[1:-1]))))
+    return found
 
 
 def row_source(row, bench, folders, cells):
     if bench == "model":
         return "model"
-    if row["figure"] == "ramp.model_error_lsb":
+    if row.get("figure") == "ramp.model_error_lsb":
         return "model and schematic"
     if bench == "logic":
         return "RTL and model"
@@ -593,119 +510,73 @@ def row_source(row, bench, folders, cells):
 
 
 def row_results(run, configuration_path):
-    """For every row of the configuration: its worst figure at each corner, the runs that
-    stopped, the source, and the report's verdict on it."""
-    corners, _, rows, cells = configuration(configuration_path)
+    """Every line of signoff's table of rows, under the name of its row, with the source of its
+    figures and what signoff wrote about a row that it did not pass."""
+    rows, cells = configuration(configuration_path)
     report = load_report(run)
-    values = recorded(run)
-    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
-    results = []
+    items, notes = spec_report(run, report)
+    path = run / "spec" / "table.md"
+
+    # signoff names a row by its about text, or by its name where it has none
+    named = {}
     for row in rows:
-        bench, name = row["figure"].split(".", 1)
-        item = items.get(row["name"], {})
-        # a bench missing as a whole is reported only where signoff failed the row for it
-        if not (run / "spec" / bench).is_dir() and (item.get("status") in ("fail", "error")
-                                                     or row.get("stretch")):
-            results.append({"row": row, "bench": bench, "corners": {}, "stops": [],
-                            "runs": 0, "source": "", "status": item.get("status", "error"),
-                            "pending": item.get("pending"),
-                            "not_run": item.get("text", f"no {bench} bench in the run")})
-            continue
-        per_corner, stops, folders, every = {}, [], [], []
-        for corner, folder_name, where in row_runs(row, corners):
-            folder = run / "spec" / bench / folder_name
-            if not folder.is_dir():
-                raise RunError(f"{folder}: no such run folder for {row['name']}")
-            folders.append(folder)
-            found, stop = run_values(folder, name)
-            if stop:
-                stops.append((where, stop))
-                per_corner.setdefault(corner, [])
-                continue
-            value = worst(row, found)
-            if (row["name"], where) in values and not math.isclose(
-                    values[(row["name"], where)], value, rel_tol=1e-4, abs_tol=1e-12):
-                raise RunError(f"{folder}: {row['name']} {value:g} against "
-                               f"{values[(row['name'], where)]:g} in values.csv")
-            per_corner.setdefault(corner, []).append(value)
-            every.append(value)
-        reported = report.get("figures", {}).get(f"spec.{row['name']}")
-        if reported is not None and every and not math.isclose(reported, worst(row, every),
-                                                                rel_tol=1e-4, abs_tol=1e-12):
-            raise RunError(f"{run}: {row['name']} is {reported:g} in the report and "
-                           f"{worst(row, every):g} in the run logs")
-        results.append({"row": row, "bench": bench,
-                        "corners": {corner: worst(row, found) if found else None
-                                    for corner, found in per_corner.items()},
-                        "stops": stops, "runs": len(row_runs(row, corners)),
-                        "source": row_source(row, bench, folders, cells),
-                        "status": item.get("status", judged(row, every, stops)),
-                        "pending": item.get("pending"), "not_run": None})
+        about = row.get("about") or row["name"]
+        if about in named:
+            raise RunError(f"{configuration_path}: rows {named[about]['name']} and {row['name']} "
+                           f"have the same about text")
+        named[about] = row
+
+    results = []
+    for line in spec_table(run):
+        row = named.get(line["about"])
+        if row is None:
+            raise RunError(f"{path}: no row of {configuration_path} is about {line['about']!r}")
+        if any(result["name"] == row["name"] for result in results):
+            raise RunError(f"{path}: two lines of row {row['name']}")
+        name = row["name"]
+        item = items.get(name)
+        if item is None and not row.get("stretch"):
+            raise RunError(f"{run / 'report.json'}: no spec item for row {name}")
+
+        text = None
+        if line["status"].startswith("not measured") or item and item["status"] != "pass":
+            if item:
+                text = item["text"] + (f" [open: {item['pending']}]" if "pending" in item else "")
+            else:
+                text = next((note.split(": ", 1)[1] for note in notes
+                             if note.startswith(f"stretch row {name}, ") and ": " in note), "")
+            if not text:
+                raise RunError(f"{run / 'report.json'}: no text for row {name}, "
+                               f"{line['status']}")
+
+        bench = row.get("figure", "").partition(".")[0]
+        folders = sorted(folder for folder in (run / "spec" / bench).glob("*")
+                         if folder.is_dir()) if bench else []
+        if bench in ("model", "logic", "flow") or folders:
+            source = row_source(row, bench, folders, cells)
+        elif line["status"].startswith("not measured"):
+            source = "not run"
+        else:
+            raise RunError(f"{run / 'spec' / bench}: no run folder for row {name}")
+        results.append({"name": name, "source": source, "text": text} | line)
+
+    missing = [row["name"] for row in rows if not any(result["name"] == row["name"]
+                                                      for result in results)]
+    if missing:
+        raise RunError(f"{path}: no line for row {missing[0]}")
     return results
 
 
-def limit_text(row):
-    unit = row.get("unit", "")
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g} {unit}"
-    if "min" in row:
-        return f"at least {row['min']:g} {unit}"
-    return f"at most {row['max']:g} {unit}"
-
-
-def conditions_text(row):
-    parts = []
-    bench, name = row["figure"].split(".", 1)
-    if bench == "pulse" and name in PULSE_CODES:
-        parts.append(f"SPL_TRIM {PULSE_CODES[name]}")
-    for key, value in row.get("at", {}).items():
-        values = value if isinstance(value, list) else [value]
-        if key == "ramp_step":
-            parts.append(f"{len(values)} ramp points")
-        else:
-            name = "MSEL" if key == "msel" else key.replace("_", " ")
-            parts.append(f"{name} {' and '.join(str(item) for item in values)}")
-    if row.get("samples"):
-        parts.append(f"{row['samples']} samples")
-    return ", ".join(parts)
-
-
-def met_text(result):
-    status = result["status"]
-    met = {"pass": "yes", "fail": "no", "error": "no"}.get(status, status)
-    if result["row"].get("stretch"):
-        met = f"{'met' if status == 'pass' else 'missed'} (stretch goal)"
-    if result["stops"]:
-        met += f", {len(result['stops'])} of {result['runs']} runs stopped"
-    return met
-
-
-def number_text(value):
-    """Four significant digits, without an exponent for the microvolt figures."""
-    if value != 0 and abs(value) < 0.01:
-        return np.format_float_positional(value, precision=2, fractional=False)
-    return f"{value:.4g}"
-
-
-def print_results(results, configuration_name):
+def print_results(results):
+    print("| Row | Worst | Where | Least | Greatest | Unit | Limit | Status | Source |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for result in results:
-        row = result["row"]
-        if result["not_run"] is not None:
-            print(f"| {row['name']} | not run: {result['not_run']} |")
-            continue
-        cells = []
-        for corner in CORNERS:
-            if corner not in result["corners"]:
-                cells.append("")
-            elif result["corners"][corner] is None:
-                cells.append("stopped")
-            else:
-                cells.append(number_text(result["corners"][corner]))
-        print(f"| {row['name']} | {' | '.join(cells)} | {limit_text(row)} "
-              f"| {conditions_text(row)} | {result['source']} "
-              f"| {result['bench']}, {configuration_name} | {met_text(result)} |")
-        for where, stop in result["stops"]:
-            print(f"|   stopped at {where}: {stop} |")
+        print("| " + " | ".join(result[key] for key in ("name", "worst", "where", "least",
+                                                       "greatest", "unit", "limit", "status",
+                                                       "source")) + " |")
+        if result["text"] is not None:
+            text = result["text"].replace("|", r"\|")
+            print(f"|   {text} |")
 
 
 # plots
@@ -733,44 +604,57 @@ def finish(plt, figure, caption, path):
     plt.close(figure)
 
 
-def plot_ramp(points, stopped, source, label, path):
+def plot_ramp(points, without, reasons, source, label, path):
     plt = pyplot()
     limit = limits(["ramp_code_error"])["ramp_code_error"][1]
-    imbalance = [point["imbalance"] * 100 for point in points]
-    with_model = points[0]["model_code"] is not None
+    # NaN at a step without a code breaks the lines there
+    steps = sorted(points + without, key=lambda point: point["step"])
+    imbalance = [point["imbalance"] * 100 for point in steps]
+
+    def series(name):
+        return [math.nan if point.get(name) is None else point[name] for point in steps]
+
+    modelled = any(point["model_code"] is not None for point in points)
 
     figure, (transfer, error) = plt.subplots(1, 2, figsize=(6, 4), dpi=100)
-    transfer.plot(imbalance, [point["nominal"] for point in points], color="0.6", lw=1,
-                  label="nominal")
-    transfer.plot(imbalance, [point["code"] for point in points], "o", ms=3, label="transistors")
-    if with_model:
-        transfer.plot(imbalance, [point["model_code"] for point in points], "x", ms=4,
-                      label="model")
+    transfer.plot(imbalance, series("nominal"), color="0.6", lw=1, label="nominal")
+    transfer.plot(imbalance, series("code"), "o", ms=3, label="transistors")
+    if modelled:
+        transfer.plot(imbalance, series("model_code"), "x", ms=4, label="model")
     transfer.set_xlabel("imbalance (% of excitation)")
     transfer.set_ylabel("DATA")
     transfer.set_title("Transfer, MSEL 31, tt")
-    transfer.legend(loc="upper left", fontsize=7)
     transfer.grid(alpha=0.3)
 
-    error.plot(imbalance, [point["error"] for point in points], "o-", ms=3, lw=1,
-               label="transistors")
-    if with_model:
-        error.plot(imbalance, [point["model_error"] for point in points], "x-", ms=4, lw=1,
-                   label="model")
-    largest = max(abs(point[name]) for point in points for name in ("error", "model_error")
-                  if point[name] is not None)
+    error.plot(imbalance, series("error"), "o-", ms=3, lw=1, label="transistors")
+    if modelled:
+        error.plot(imbalance, series("model_error"), "x-", ms=4, lw=1, label="model")
+    largest = max((abs(point[name]) for point in points for name in ("error", "model_error")
+                   if point[name] is not None), default=0)
     error.set_ylim(-largest - 2, largest + 2)
     error.set_xlabel("imbalance (% of excitation)")
     error.set_ylabel("code - nominal (LSB)")
     error.set_title(f"Code error (limit {limit:g} LSB)")
-    error.legend(loc="upper center", fontsize=7)
     error.grid(alpha=0.3)
 
-    what = f"transistors: {source}" + (", model: parameters from block runs at tt"
-                                        if with_model else "")
-    if stopped:
-        what += ", transistor run stopped at " + ", ".join(
-            f"step {step} ({imbalance * 100:.2f} %)" for step, imbalance, _ in stopped)
+    for number, step in enumerate(without):
+        for axes in (transfer, error):
+            axes.axvline(step["imbalance"] * 100, color="tab:red", ls=":", lw=1,
+                         label="no code" if number == 0 else None)
+    transfer.legend(loc="upper left", fontsize=7)
+    error.legend(loc="upper center", fontsize=7)
+
+    what = f"transistors: {source}"
+    if modelled:
+        what += ", model: parameters from block runs at tt"
+    if without:
+        what += ", no code at " + ", ".join(
+            f"step {step['step']} ({step['imbalance'] * 100:.2f} %)" for step in without)
+        what += f": {reasons['transistors']}"
+    lacking = [point["step"] for point in points if point["model_code"] is None]
+    if modelled and lacking:
+        what += (f", no model code at step {', '.join(map(str, lacking))}: "
+                 f"{reasons['model']}")
     finish(plt, figure, f"{label}, {what}", path)
 
 
@@ -821,7 +705,7 @@ def plot_spectrum(model, label, path):
     axes.set_ylabel("power (dB below full scale)")
     axes.set_title(f"Model, full-scale sine, {count} conversions at OSR 1, tt, MSEL 31")
     axes.annotate(f"SNR {printed_figures['snr_db']:.1f} dB at OSR 1, "
-                  f"{printed_figures['snr_osr4_db']:.1f} dB at OSR 4",
+                  f"{printed_figures['snr_osr4_db']:.1f} dB at OSR 4, as the bench printed",
                   (0.98, 0.95), xycoords="axes fraction", ha="right", va="top", fontsize=8)
     axes.grid(alpha=0.3)
 
@@ -881,8 +765,8 @@ def print_model(models):
         f"{models[corner]['printed']['vex_v']:.3f}" for corner in CORNERS) + " |")
 
 
-def energy_of(run, path=None):
-    path = path or run / "spec" / "energy" / "tt_msel_31" / "command.log"
+def energy_of(run):
+    path = run / "spec" / "energy" / "tt_msel_31" / "command.log"
     text = read_text(path)
     return {name: printed(text, name, path) for name in
             ("energy_nj", "energy_analog_nj", "energy_controller_nj", "code", "conversion_us")}
@@ -895,9 +779,6 @@ def main(arguments=None):
                         help="signoff run of the drawn block (default: vdacgen beside the run)")
     parser.add_argument("--label", default="signoff run",
                         help="what made the run, as it should read before 'of commit'")
-    parser.add_argument("--energy-log", type=Path,
-                        help="printout of an energy bench run outside the sign-off run "
-                             "(default: the run's own)")
     parser.add_argument("--out", type=Path, default=DOC)
     parser.add_argument("--lef", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"))
@@ -907,8 +788,9 @@ def main(arguments=None):
 
     try:
         report = load_report(run)
+        drawn_report = load_report(drawn_run)
         label = run_label(run, report, options.label)
-        points, ramp_source, ramp_stopped = ramp_points(run)
+        points, without, reasons, ramp_source = ramp_points(run, report)
         widths, pulse_source = pulse_widths(run)
         models = {corner: model_run(run, corner) for corner in CORNERS}
         lifted = lift_table()
@@ -917,15 +799,20 @@ def main(arguments=None):
         areas, fill = area_estimate(ROOT / "spice", "bdc_top", drawn_area_of(drawn_run),
                                     standard_cells(options.lef))
         controller = controller_area(run)
-        energy = energy_of(run, options.energy_log)
-        results = {"lerbridgeadc": row_results(run, CONFIGURATIONS["lerbridgeadc"]),
-                   "vdacgen": row_results(drawn_run, CONFIGURATIONS["vdacgen"])}
+        energy = energy_of(run)
+        results = {}
+        for name, folder, found in (("lerbridgeadc", run, report),
+                                    ("vdacgen", drawn_run, drawn_report)):
+            if not isinstance(found.get("verdict"), str):
+                raise RunError(f"{folder / 'report.json'}: no verdict")
+            results[name] = (run_label(folder, found, options.label), found["verdict"],
+                             row_results(folder, CONFIGURATIONS[name]))
     except RunError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
 
     options.out.mkdir(parents=True, exist_ok=True)
-    plot_ramp(points, ramp_stopped, ramp_source, label, options.out / "datasheet_ramp.png")
+    plot_ramp(points, without, reasons, ramp_source, label, options.out / "datasheet_ramp.png")
     plot_pulse(widths, pulse_source, label, options.out / "datasheet_pulse.png")
     plot_spectrum(models["tt"], label, options.out / "datasheet_spectrum.png")
     print(f"plots from the {label}")
@@ -934,15 +821,13 @@ def main(arguments=None):
     print()
     print_model(models)
     print()
-    source = options.energy_log or "the run"
-    print(f"energy from {source}: {energy['energy_nj']:.4g} nJ ({energy['energy_analog_nj']:.4g} nJ analog, "
+    print(f"energy: {energy['energy_nj']:.4g} nJ ({energy['energy_analog_nj']:.4g} nJ analog, "
           f"{energy['energy_controller_nj']:.4g} nJ controller), code {energy['code']:.0f}, "
           f"{energy['conversion_us']:.2f} us from PD falling to DONE")
-    print()
-    print("| Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for name, found in results.items():
-        print_results(found, name)
+    for name, (words, verdict, found) in results.items():
+        print()
+        print(f"{name}, {words}: SIGNOFF {verdict}")
+        print_results(found)
     return 0
 
 

@@ -19,6 +19,11 @@ from model import conversions  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
+ENERGY_LINE = ("| energy per conversion from PD falling to a valid code, bridge and controller included "
+               "(transistors) | at most 2.5 | 1.0547 | nJ | tt msel=31 | 1.0547 | 1.0547 | met |")
+ENERGY_STOPPED = ("1 of 1 runs gave no value: at tt msel=31, ngspice: doAnalyses: TRAN:  Timestep too small; "
+                  "time = 3.78645e-07, timestep = 1.25e-19: trouble with node \"vdd_pin\"")
+
 
 @pytest.fixture
 def run(tmp_path):
@@ -26,10 +31,33 @@ def run(tmp_path):
     return tmp_path / "signoff" / "lerbridgeadc"
 
 
+@pytest.fixture
+def configurations(monkeypatch):
+    found = {name: CASES / f"{name}.toml" for name in ("lerbridgeadc", "vdacgen")}
+    monkeypatch.setattr(datasheet, "CONFIGURATIONS", found)
+    return found
+
+
 def edit(path, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new))
+
+
+def edit_item(run, name, **fields):
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            item.update(fields)
+    path.write_text(json.dumps(report))
+
+
+def stop_energy(run):
+    """The energy row as signoff writes it when its one run stopped in ngspice."""
+    edit(run / "spec" / "table.md", ENERGY_LINE, ENERGY_LINE.replace(
+        "| 1.0547 | nJ | tt msel=31 | 1.0547 | 1.0547 | met |", "|  | nJ |  |  |  | not measured |"))
+    edit_item(run, "energy", status="fail", text=ENERGY_STOPPED)
 
 
 def png_size(path):
@@ -42,82 +70,71 @@ def png_size(path):
 # ramp
 
 def test_ramp_points_known_answer(run):
-    points, source, stopped = datasheet.ramp_points(run)
+    points, without, _, source = datasheet.ramp_points(run, datasheet.load_report(run))
     assert len(points) == 16
-    assert stopped == []
+    assert without == []
     assert source == "schematic with bdc_vdacgen extracted"
 
     first, last = points[0], points[-1]
     assert first["imbalance"] == pytest.approx(-0.02)
-    assert first["nominal"] == pytest.approx(14.9126, abs=1e-4)
+    assert first["nominal"] == pytest.approx(14.9126)
     assert first["code"] == 14
-    assert first["error"] == pytest.approx(-0.9126, abs=1e-4)
-    assert last["nominal"] == pytest.approx(1009.0874, abs=1e-4)
-    assert last["error"] == pytest.approx(-1.0874, abs=1e-4)
-    assert points[2]["error"] == pytest.approx(0.5307, abs=1e-4)
+    assert first["error"] == pytest.approx(-0.9126)
+    assert last["nominal"] == pytest.approx(1009.09)
+    assert last["error"] == pytest.approx(-1.09)
+    assert points[2]["error"] == pytest.approx(148 - 147.469)
     assert [point["model_code"] - point["code"] for point in points[:4]] == [-1, 0, 1, -1]
-    assert first["model_error"] == pytest.approx(-1.9126, abs=1e-4)
+    assert first["model_error"] == pytest.approx(-1.9126)
 
 
 def test_missing_ramp_point_fails(run):
     shutil.rmtree(run / "spec" / "ramp" / "tt_ramp_step_5")
     with pytest.raises(datasheet.RunError, match="ramp step 5"):
-        datasheet.ramp_points(run)
+        datasheet.ramp_points(run, datasheet.load_report(run))
 
 
-def test_stopped_ramp_point_is_left_out(run):
+def test_ramp_step_without_a_code_is_missing(run):
     folder = run / "spec" / "ramp" / "tt_ramp_step_1"
     (folder / "command.log").write_text(f"ramp: ngspice failed, see {folder / 'ramp.log'}\n")
-    (folder / "ramp.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.48e-06\n")
-    points, _, stopped = datasheet.ramp_points(run)
+    reason = "1 of 16 runs gave no value: at tt ramp_step=1, ngspice: doAnalyses: TRAN:  Timestep too small"
+    edit_item(run, "ramp_code_error", status="fail", text=reason)
+    points, without, reasons, _ = datasheet.ramp_points(run, datasheet.load_report(run))
     assert len(points) == 15
-    assert stopped == [(1, pytest.approx(-0.02 + 0.04 / 15), "doAnalyses: TRAN:  Timestep too small; time = 9.48e-06")]
+    assert without == [{"step": 1, "imbalance": pytest.approx(-0.02 + 0.04 / 15)}]
+    assert reasons["transistors"] == reason
 
-
-def test_missing_ramp_figure_fails(run):
-    edit(run / "spec" / "ramp" / "tt_ramp_step_3" / "command.log", "code = ", "cod = ")
-    with pytest.raises(datasheet.RunError, match="0 lines of code"):
-        datasheet.ramp_points(run)
+    edit_item(run, "ramp_code_error", text="")
+    _, _, reasons, _ = datasheet.ramp_points(run, datasheet.load_report(run))
+    assert reasons["transistors"] == "no value"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("code = 14", "code = 24", "error printed"),
+    ("nominal_code = ", "nominal = ", "0 lines of nominal_code"),
+    ("imbalance_pct = ", "imbalance = ", "0 lines of imbalance_pct"),
     ("code = 14", "code = nan", "code is nan"),
-    ("imbalance_pct = -2", "imbalance_pct = 2", "imbalance"),
 ])
 def test_garbled_ramp_point_fails(run, old, new, message):
     edit(run / "spec" / "ramp" / "tt_ramp_step_0" / "command.log", old, new)
     with pytest.raises(datasheet.RunError, match=message):
-        datasheet.ramp_points(run)
+        datasheet.ramp_points(run, datasheet.load_report(run))
 
 
-def test_ramp_point_against_values_csv(run):
-    edit(run / "spec" / "values.csv", "tt ramp_step=0,0.912621", "tt ramp_step=0,1.912621")
-    with pytest.raises(datasheet.RunError, match="values.csv"):
-        datasheet.ramp_points(run)
-
-
-def test_run_before_the_model_has_no_model_codes(run):
-    for folder in (run / "spec" / "ramp").iterdir():
-        path = folder / "command.log"
-        path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                                if not line.startswith("model_")))
-    points, _, _ = datasheet.ramp_points(run)
-    assert all(point["model_code"] is None for point in points)
-
-
-def test_model_code_at_every_point_or_none(run):
+def test_ramp_step_without_a_model_code(run):
     path = run / "spec" / "ramp" / "tt_ramp_step_6" / "command.log"
-    path.write_text(path.read_text().replace("model_code", "model_cod"))
-    with pytest.raises(datasheet.RunError, match="0 lines of model_code"):
-        datasheet.ramp_points(run)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("model_")))
+    points, _, _, _ = datasheet.ramp_points(run, datasheet.load_report(run))
+    assert points[6]["model_code"] is None and points[6]["model_error"] is None
+    assert points[6]["code"] == 412
+    assert all(point["model_code"] is not None for point in points[:6] + points[7:])
 
 
-def test_model_code_against_its_error(run):
-    edit(run / "spec" / "ramp" / "tt_ramp_step_0" / "command.log", "model_error_lsb = 1",
-         "model_error_lsb = 2")
-    with pytest.raises(datasheet.RunError, match="model error"):
-        datasheet.ramp_points(run)
+def test_ramp_plot_with_missing_steps(run, tmp_path):
+    for step in (3, 4):
+        (run / "spec" / "ramp" / f"tt_ramp_step_{step}" / "command.log").write_text("ramp: ngspice failed\n")
+    points, without, reasons, source = datasheet.ramp_points(run, datasheet.load_report(run))
+    datasheet.plot_ramp(points, without, reasons, source, "test run", tmp_path / "ramp.png")
+    assert png_size(tmp_path / "ramp.png") == (600, 400)
 
 
 # pulse
@@ -136,30 +153,18 @@ def test_missing_pulse_figure_fails(run):
         datasheet.pulse_widths(run)
 
 
-def test_zero_pulse_fails(run):
-    edit(run / "spec" / "pulse" / "ff_hot" / "run.log", "4.4000000000e+01", "0")
-    with pytest.raises(datasheet.RunError, match="width_min_ns is 0"):
-        datasheet.pulse_widths(run)
-
-
-def test_pulse_against_values_csv(run):
-    edit(run / "spec" / "values.csv", "pulse_longest,ss_cold,440.0", "pulse_longest,ss_cold,404.0")
-    with pytest.raises(datasheet.RunError, match="pulse_longest at ss_cold"):
-        datasheet.pulse_widths(run)
-
-
 # model bench
 
 def test_spectrum_known_answer():
     index = np.arange(1024)
     sine = 512 + 256 * np.sin(2 * np.pi * 13 * index / 1024)
     noise = np.random.default_rng(1).normal(0.0, 2.0, index.size)
-    decibels, snr = datasheet.spectrum(sine + noise, 13)
+    decibels = datasheet.spectrum(sine + noise, 13)
     # half of full scale is 6.02 dB down
     assert decibels[13] == pytest.approx(-6.02, abs=0.05)
-    expected = 10 * math.log10(256 ** 2 / 2 / np.var(noise))
-    assert snr == pytest.approx(expected, abs=0.1)
-    assert snr == pytest.approx(conversions.snr_db(sine + noise, 13), abs=1e-9)
+    power = 10 ** (decibels / 10)
+    snr = 10 * math.log10(power[13] / (power[1:].sum() - power[13]))
+    assert snr == pytest.approx(conversions.snr_db(sine + noise, 13), abs=1e-6)
 
 
 @pytest.mark.parametrize("cycles", [16, 0, 600])
@@ -176,14 +181,14 @@ def test_model_run_known_answer(run):
     assert model["spectrum"][13] == pytest.approx(20 * math.log10(500 / 512), abs=0.05)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("snr_db = 47.26", "snr_db = 49.26", "the codes give"),
-    ("snr_osr4_db = 53.47", "snr_osr4_db = 50.47", "the codes give"),
-    ("snr_db = 47.26", "snr_db = fast", "snr_db is fast"),
-])
-def test_model_run_with_a_wrong_figure_fails(run, old, new, message):
-    edit(run / "spec" / "model" / "tt" / "command.log", old, new)
-    with pytest.raises(datasheet.RunError, match=message):
+def test_model_run_takes_the_snr_as_printed(run):
+    edit(run / "spec" / "model" / "tt" / "command.log", "snr_db = 47.26", "snr_db = 49.26")
+    assert datasheet.model_run(run, "tt")["printed"]["snr_db"] == pytest.approx(49.26)
+
+
+def test_model_run_with_a_garbled_figure_fails(run):
+    edit(run / "spec" / "model" / "tt" / "command.log", "snr_db = 47.26", "snr_db = fast")
+    with pytest.raises(datasheet.RunError, match="snr_db is fast"):
         datasheet.model_run(run, "tt")
 
 
@@ -249,60 +254,144 @@ def test_range_check_without_a_code_fails(run):
 
 # results of every row
 
-@pytest.fixture
-def configurations(monkeypatch):
-    found = {name: CASES / f"{name}.toml" for name in ("lerbridgeadc", "vdacgen")}
-    monkeypatch.setattr(datasheet, "CONFIGURATIONS", found)
-    return found
+RESULTS = """\
+| Row | Worst | Where | Least | Greatest | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| ramp_code_error | 1.4175 | tt ramp_step=9 | 0.02589 | 1.4175 | LSB | at most 16 | met | schematic, V_DAC generator extracted |
+| convert_code_error | 1 | ss_cold msel=31 | 0 | 1 | LSB | at most 16 | met | schematic, V_DAC generator extracted |
+| comparator_window | 0.0002 | tt msel=12 | 0.0002 | 0.0002 | mV | at least 0 | met | schematic, V_DAC generator extracted |
+| energy | 1.0547 | tt msel=31 | 1.0547 | 1.0547 | nJ | at most 2.5 | met | schematic, V_DAC generator extracted |
+| snr | 46.19 | ss_cold | 46.19 | 48.03 | dB | at least 46 | met | model |
+| snr_osr4 | 52.47 | ss_cold | 52.47 | 53.83 | dB | at least 54 | missed (stretch) | model |
+| model_agreement | 1 | tt ramp_step=0 | 0 | 1 | LSB | at most 2 | met | model and schematic |
+| pulse_nominal | 170.25 | tt | 170.25 | 170.25 | ns | at least 153, at most 187 | met | schematic |
+| pulse_shortest | 55 | ss_cold | 44 | 55 | ns | at most 60 | met | schematic |
+"""
+
+DRAWN_RESULTS = """\
+| Row | Worst | Where | Least | Greatest | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| vdacgen_settle | 34.5 | tt msel=31 | 34.5 | 34.5 | us | at most 50 | met | extracted |
+| vdacgen_ratio | 0.05 | tt msel=31 | 0.05 | 0.05 | % | at most 0.5 | met | extracted |
+"""
 
 
-def test_row_results_known_answer(run, configurations):
-    results = {result["row"]["name"]: result
-               for result in datasheet.row_results(run, configurations["lerbridgeadc"])}
-    assert results["ramp_code_error"]["corners"] == {"tt": pytest.approx(1.41748, abs=1e-6)}
-    assert results["ramp_code_error"]["runs"] == 16
-    assert results["model_agreement"]["corners"] == {"tt": 1}
-    assert results["model_agreement"]["source"] == "model and schematic"
-    assert results["comparator_window"]["corners"] == {"tt": 0.0002, "ss_cold": 0.0002,
-                                                       "ff_hot": 0.0002}
-    assert results["convert_code_error"]["corners"]["ff_hot"] == 1
-    assert results["convert_code_error"]["source"] == "schematic, V_DAC generator extracted"
-    assert results["snr"]["corners"] == {"tt": 47.26, "ss_cold": 46.19, "ff_hot": 48.03}
-    assert results["snr"]["source"] == "model"
-    assert results["snr_osr4"]["status"] == "fail"
-    assert results["pulse_shortest"]["corners"] == {"tt": 50.5, "ss_cold": 55.0, "ff_hot": 44.0}
-    assert results["pulse_shortest"]["source"] == "schematic"
-    assert results["energy"]["status"] == "pass"
-
-    drawn = datasheet.row_results(run.parent / "vdacgen", configurations["vdacgen"])
-    assert drawn[0]["corners"] == {"tt": 34.5}
-    assert drawn[0]["source"] == "extracted"
+def test_row_results_known_answer(run, configurations, capsys):
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    assert capsys.readouterr().out == RESULTS
+    datasheet.print_results(datasheet.row_results(run.parent / "vdacgen", configurations["vdacgen"]))
+    assert capsys.readouterr().out == DRAWN_RESULTS
 
 
-def test_stopped_run_is_counted(run, configurations):
-    folder = run / "spec" / "convert" / "tt_msel_12"
-    (folder / "post.log").unlink()
-    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.47e-06\n")
-    results = {result["row"]["name"]: result
-               for result in datasheet.row_results(run, configurations["lerbridgeadc"])}
-    window = results["comparator_window"]
-    assert window["stops"] == [("tt msel=12", "doAnalyses: TRAN:  Timestep too small; time = 9.47e-06")]
-    assert window["corners"]["tt"] == 0.0002
-    assert "1 of 6 runs stopped" in datasheet.met_text(window)
+def test_not_measured_row_prints_its_text(run, configurations, capsys):
+    stop_energy(run)
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    lines = capsys.readouterr().out.splitlines()
+    row = lines.index("| energy |  |  |  |  | nJ | at most 2.5 | not measured "
+                      "| schematic, V_DAC generator extracted |")
+    assert lines[row + 1] == f"|   {ENERGY_STOPPED} |"
+    assert len(lines) == len(RESULTS.splitlines()) + 1
+
+
+def test_stretch_row_not_measured_prints_its_note(run, configurations, capsys):
+    line = ("| SNR for a full-scale sine at OSR 4 (model), stretch goal | at least 54 | 52.47 | dB "
+            "| ss_cold | 52.47 | 53.83 | missed (stretch) |")
+    edit(run / "spec" / "table.md", line, "| SNR for a full-scale sine at OSR 4 (model), stretch goal "
+         "| at least 54 |  | dB |  |  |  | not measured (stretch) |")
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["notes"] = ["stretch row snr_osr4, not measured: 1 of 3 runs gave no value: "
+                                         "at ff_hot, no line 'snr_osr4_db = number' was printed (only: snr_db)"]
+    (run / "report.json").write_text(json.dumps(report))
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    printed = capsys.readouterr().out
+    assert ("| snr_osr4 |  |  |  |  | dB | at least 54 | not measured (stretch) | model |\n"
+            "|   1 of 3 runs gave no value: at ff_hot, no line 'snr_osr4_db = number' was printed "
+            "(only: snr_db) |\n") in printed
+
+
+def test_failed_row_prints_its_text(run, configurations, capsys):
+    text = "measured only at tt: a row needs a typical corner and two different extremes of process"
+    edit_item(run, "pulse_nominal", status="fail", text=text, pending="known, to be given its reason")
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    assert (f"| pulse_nominal | 170.25 | tt | 170.25 | 170.25 | ns | at least 153, at most 187 | met "
+            f"| schematic |\n|   {text} [open: known, to be given its reason] |\n") in capsys.readouterr().out
+
+
+def test_pipe_in_a_text_is_escaped(run, configurations, capsys):
+    stop_energy(run)
+    edit_item(run, "energy", text="|code| printed twice")
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    assert "|   \\|code\\| printed twice |\n" in capsys.readouterr().out
+
+
+def test_bench_without_runs(run, configurations, capsys):
+    stop_energy(run)
+    shutil.rmtree(run / "spec" / "energy")
+    datasheet.print_results(datasheet.row_results(run, configurations["lerbridgeadc"]))
+    assert "| energy |  |  |  |  | nJ | at most 2.5 | not measured | not run |\n" in capsys.readouterr().out
+
+    shutil.rmtree(run / "spec" / "pulse")
+    with pytest.raises(datasheet.RunError, match="no run folder for row pulse_nominal"):
+        datasheet.row_results(run, configurations["lerbridgeadc"])
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda run: shutil.rmtree(run / "spec" / "convert" / "ss_cold_msel_31"), "no such run folder"),
-    (lambda run: edit(run / "spec" / "convert" / "tt_msel_12" / "post.log", "vz_margin_mv",
-                      "vz_margin"), "no vz_margin_mv printed"),
-    (lambda run: edit(run / "spec" / "convert" / "tt_msel_12" / "post.log", "0.0002", "nan"),
-     "not finite"),
-    (lambda run: edit(run / "spec" / "energy" / "tt_msel_31" / "command.log", "1.0547", "1.547"),
-     "in the report"),
+    (lambda table: table.unlink(), "table.md: no such file"),
+    (lambda table: table.write_text(""), "not signoff's table"),
+    (lambda table: edit(table, "| Least | Greatest |", "| Greatest |"), "not signoff's table"),
+    (lambda table: edit(table, "| 0.0002 | mV | tt msel=12 |", "| 0.0002 | mV |"), r"table.md:5: not a line of 8"),
+    (lambda table: edit(table, "| 1.4175 | LSB |", "| 1.4175 LSB |"), r"table.md:3: not a line of 8"),
+    (lambda table: edit(table, "\\|code - nominal code\\|", "|code - nominal code|"), r"table.md:3: not a line"),
+    (lambda table: edit(table, "| comparator_window |", "| comparator window |"),
+     "no row of .* is about 'comparator window'"),
+    (lambda table: edit(table, ENERGY_LINE + "\n", ""), "no line for row energy"),
+    (lambda table: edit(table, ENERGY_LINE + "\n", ENERGY_LINE + "\n" + ENERGY_LINE + "\n"),
+     "two lines of row energy"),
+    (lambda table: edit(table, "| met |\n| SNR", "| met |\n\n| SNR"), r"table.md:7: not a line"),
 ])
-def test_garbled_row_fails(run, configurations, change, message):
-    change(run)
+def test_garbled_table_fails(run, configurations, change, message):
+    change(run / "spec" / "table.md")
     with pytest.raises(datasheet.RunError, match=message):
+        datasheet.row_results(run, configurations["lerbridgeadc"])
+
+
+def drop_item(name):
+    def change(report):
+        report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                             if item["name"] != name]
+    return change
+
+
+def drop_text(report):
+    del report["checks"]["spec"]["items"][2]["text"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: report["checks"].pop("spec"), "no checks.spec.items"),
+    (lambda report: report["checks"]["spec"].pop("items"), "no checks.spec.items"),
+    (drop_text, "a spec item without name, status and text"),
+    (drop_item("convert_code_error"), "no spec item for row convert_code_error"),
+    (lambda report: report["checks"]["spec"].update(notes="stretch row"), "not a list of lines"),
+])
+def test_garbled_report_fails(run, configurations, change, message):
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.RunError, match=message):
+        datasheet.row_results(run, configurations["lerbridgeadc"])
+
+
+def test_report_that_is_no_json_fails(run, configurations):
+    (run / "report.json").write_text('{"checks": ')
+    with pytest.raises(datasheet.RunError, match="report.json"):
+        datasheet.row_results(run, configurations["lerbridgeadc"])
+
+
+def test_not_measured_row_without_text_fails(run, configurations):
+    stop_energy(run)
+    edit_item(run, "energy", text="")
+    with pytest.raises(datasheet.RunError, match="no text for row energy, not measured"):
         datasheet.row_results(run, configurations["lerbridgeadc"])
 
 
@@ -322,6 +411,18 @@ def test_controller_area_without_units_fails(run):
         datasheet.controller_area(run)
 
 
+def test_energy_known_answer(run):
+    assert datasheet.energy_of(run) == {"energy_nj": 1.0547, "energy_analog_nj": 0.9015,
+                                        "energy_controller_nj": 0.1532, "code": 766,
+                                        "conversion_us": 50.546}
+
+
+def test_energy_without_its_figure_fails(run):
+    (run / "spec" / "energy" / "tt_msel_31" / "command.log").write_text("energy: ngspice failed\n")
+    with pytest.raises(datasheet.RunError, match="0 lines of energy_nj"):
+        datasheet.energy_of(run)
+
+
 # run and plots
 
 def test_plots_written(run, tmp_path, capsys, configurations):
@@ -331,20 +432,43 @@ def test_plots_written(run, tmp_path, capsys, configurations):
         assert png_size(out / name) == (600, 400)
         assert (out / name).stat().st_size < 80_000
     printed = capsys.readouterr().out
-    assert f"signoff run in {run}" in printed
-    assert "| snr | 47.26 | 46.19 | 48.03 | at least 46 dB |" in printed
-    assert "energy from the run: 1.055 nJ (0.9015 nJ analog, 0.1532 nJ controller)" in printed
+    assert f"plots from the signoff run in {run}" in printed
+    assert f"\nlerbridgeadc, signoff run in {run}: SIGNOFF PASS\n" + RESULTS in printed
+    assert f"\nvdacgen, signoff run in {run.parent / 'vdacgen'}: SIGNOFF PASS\n" + DRAWN_RESULTS in printed
+    assert "energy: 1.055 nJ (0.9015 nJ analog, 0.1532 nJ controller), code 766" in printed
 
 
-@pytest.mark.parametrize("remove", ["report.json", "spec/values.csv", "spec/pulse/tt/run.log",
+def test_stopped_runs_still_give_the_plots(run, tmp_path, capsys, configurations):
+    stop_energy(run)
+    (run / "spec" / "ramp" / "tt_ramp_step_7" / "command.log").write_text("ramp: ngspice failed\n")
+    out = tmp_path / "doc"
+    assert datasheet.main([str(run), "--out", str(out), "--lef", str(CASES / "cells.lef")]) == 0
+    assert png_size(out / "datasheet_ramp.png") == (600, 400)
+    assert f"|   {ENERGY_STOPPED} |" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("remove", ["report.json", "spec/table.md", "spec/pulse/tt/run.log",
                                     "spec/model/ss_cold/sine_codes.txt",
-                                    "spec/flow/tt/5_2_route.log"])
+                                    "spec/flow/tt/5_2_route.log",
+                                    "spec/energy/tt_msel_31/command.log",
+                                    "spec/ramp/tt_ramp_step_4/command.log",
+                                    "spec/convert/tt_msel_12/cells.spice",
+                                    "../vdacgen/spec/table.md", "../vdacgen/report.json"])
 def test_missing_run_input_stops(run, tmp_path, remove, capsys, configurations):
     (run / remove).unlink()
     out = tmp_path / "doc"
     assert datasheet.main([str(run), "--out", str(out), "--lef", str(CASES / "cells.lef")]) == 1
     assert remove.split("/")[-1] in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_report_without_a_verdict_stops(run, tmp_path, capsys, configurations):
+    path = run.parent / "vdacgen" / "report.json"
+    report = json.loads(path.read_text())
+    del report["verdict"]
+    path.write_text(json.dumps(report))
+    assert datasheet.main([str(run), "--out", str(tmp_path / "doc"), "--lef", str(CASES / "cells.lef")]) == 1
+    assert "no verdict" in capsys.readouterr().err
 
 
 def test_missing_run_folder_stops(tmp_path, capsys):
@@ -405,14 +529,3 @@ def test_drawn_area_missing_fails(run):
     report.write_text(json.dumps({"checks": {}, "figures": {}}))
     with pytest.raises(datasheet.RunError, match="area_um2"):
         datasheet.drawn_area_of(run.parent / "vdacgen")
-
-
-def test_energy_from_its_own_log(run, tmp_path):
-    log = tmp_path / "command.log"
-    log.write_text("energy_analog_nj = 0.9\nenergy_controller_nj = 0.2\nenergy_nj = 1.1\n"
-                   "code = 766\nconversion_us = 50.5\n")
-    assert datasheet.energy_of(run, log)["energy_nj"] == pytest.approx(1.1)
-    (run / "spec" / "energy" / "tt_msel_31" / "command.log").write_text("energy: ngspice failed\n")
-    assert datasheet.energy_of(run, log)["energy_controller_nj"] == pytest.approx(0.2)
-    with pytest.raises(datasheet.RunError, match="0 lines of energy_nj"):
-        datasheet.energy_of(run)

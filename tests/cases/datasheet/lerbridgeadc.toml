@@ -10,5 +10,6 @@ layout = "build/layout/bdc_vdacgen.gds"
 [[spec]]
 name = "pulse_shortest"
 figure = "pulse.width_min_ns"
+about = "sampling pulse at the trim code for the shortest pulse (transistors)"
 max = 60
 unit = "ns"
