@@ -27,9 +27,10 @@ comparator on VDD and a SystemVerilog controller complete the converter. The des
 ## Results
 
 Figures are from `signoff run` of signoff/lerbridgeadc.toml and signoff/vdacgen.toml as `.ci/run`
-ran them in a clean clone of commit 2e23b7c, except energy, which comes from the same run of
-commit 7e0faac (see below the table). Every analog
-block is simulated as hand-written transistors with estimated wire loads (the schematic), except
+ran them in a fresh clone of commit ab83615, with the project's shared documents beside it and an
+empty HOME (the clean-clone run of ab83615). Its figures and stopped runs are those of CI's run of
+commit 2e23b7c, which signoff/pending cites, and its energy bench ran both parts to the end. Every
+analog block is simulated as hand-written transistors with estimated wire loads (the schematic), except
 the V_DAC generator, which every bench simulates from its drawn layout, extracted by Magic. SNR
 comes from the real-number model with parameters from block simulations at each corner. A row not
 met is listed in signoff/pending with its reason. Where three figures are given they are for tt,
@@ -65,10 +66,10 @@ ss_cold and ff_hot.
 The energy bench runs in two parts: the whole circuit with the controller in Icarus, then the
 synthesised controller alone as kit transistors with the comparator's decisions of the first part
 (doc/design_notes.md, section on runs that stop). In CI's run of commit 2e23b7c the second part
-stopped at 0.38 us at the trtol of 7 it then used. A clean-clone run of `.ci/run` on commit
-7e0faac, with the second part at trtol 3, read the figure in the table (1.01804 nJ) and
-reproduced every other figure and stop of that run; lerbridgeadc ended SIGNOFF OPEN with exactly
-the pending rows, vdacgen SIGNOFF PASS, and all four faults were caught.
+stopped at 0.38 us at the trtol of 7 it then used. At trtol 3 it ran to the end in the clean-clone
+run of ab83615 and read the figure in the table (1.01804 nJ). In that run lerbridgeadc ended
+SIGNOFF OPEN with exactly the pending rows, vdacgen ended SIGNOFF PASS, and all four faults were
+caught.
 
 "Stopped in ngspice" marks a run that ended on "timestep too small": ngspice retries a rejected
 step from the Newton iterate that failed, and the kit's PSP devices are evaluated there, so a run
@@ -109,33 +110,34 @@ that everything that failed is on the pending list.
 
 ## Simulation time
 
-The whole of `.ci/run` in a clean clone of commit 7e0faac took 48 minutes and 348 CPU minutes
-(`time`'s real and user time) on the eight cores of this machine, with nothing else running. That
-is over the 45 minutes and 300 CPU minutes that CI should keep to. The energy bench, at 73 minutes
-the longest run of CI's run of commit c5e9604, now runs in two parts, which took 26 CPU minutes
-together when the bench was run again by hand (about 5 for the circuit, 21 for the controller).
-A conversion with the controller in d_cosim took 258 CPU seconds at tt with few other runs on the
-machine (xtrtol 3; xtrtol 4 takes 7 % fewer time points), about the budget of 4 minutes
-(doc/design_notes.md, section on simulation time).
+The whole of `.ci/run` in the clean-clone run of ab83615 took 35.7 minutes and 249 CPU minutes
+(`time`'s real time, and its user plus system time, 247.4 + 1.4) on the eight cores of this
+machine. A clean-clone run of the same commit without the shared documents beside it, and so
+without the lock check, took 32.2 minutes and 215 CPU minutes (213.9 + 1.3). CI should keep to
+200 CPU minutes, so that the run also ends within CI's 120 minutes on a two-core machine. That is
+not met: both runs are over it, and no bench has been made faster for it yet. A conversion with
+the controller in d_cosim took 258 CPU seconds at tt with few other runs on the machine (xtrtol 3;
+xtrtol 4 takes 7 % fewer time points), about the budget of 4 minutes (doc/design_notes.md,
+section on simulation time), and CI runs about 57 of them.
 
-The split by bench below is each run's wall time from its run folder in CI's run of commit
-2e23b7c, while two to five other simulations shared the machine. These add up to 429 minutes
-against 323 CPU minutes, so they overstate CPU time by about a third. The vdacgen configuration
-and the planted faults add about 4 minutes.
+The split by bench below is each run's wall time in the clean-clone run of ab83615, from the
+creation of its log to the last file it wrote, while up to eight runs shared the eight cores.
+These add up to 240 minutes against the 249 CPU minutes of the whole run. The vdacgen
+configuration and the planted faults add about 2 minutes.
 
 | Bench | Runs in CI | Minutes a run | Minutes |
 |---|---|---|---|
-| ramp (with the model's block runs) | 16 | 6.5 | 104 |
-| trim | 6 | 17.0 (two conversions) | 102 |
-| offset | 8 | 8.1 | 65 |
-| ripple | 3 | 17.1 (two conversions) | 51 |
-| convert | 7 | 5.8 | 41 |
-| ratiometric | 3 | 11.7 (two conversions, one run stopped early) | 35 |
-| stability | 6 | 1.7 | 11 |
-| energy | 1 | 6.9 (controller part stopped at once) | 7 |
-| flow | 1 | 6.3 | 6 |
-| model | 3 | 1.2 | 4 |
-| powerdown, logic, pulse | 5 | | 4 |
+| ramp (with the model's block runs) | 16 | 3.7 | 60 |
+| trim | 6 | 6.6 (two conversions) | 40 |
+| offset | 8 | 4.0 | 32 |
+| convert | 7 | 3.9 | 27 |
+| ripple | 3 | 9.2 (two conversions) | 27 |
+| energy | 1 | 25.3 (4.1 for the circuit, 21.2 for the controller) | 25 |
+| ratiometric | 3 | 6.5 (two conversions, the ss_cold run stopped at 53.47 us) | 20 |
+| stability | 6 | 0.5 | 3 |
+| flow | 1 | 2.4 | 2 |
+| model | 3 | 0.5 | 2 |
+| powerdown, logic, pulse | 5 | | 2 |
 
 ## Pins
 

@@ -64,7 +64,8 @@ range = ± (V_DAC / EXS) · 32 C_u / C_X
 where C_X is everything on X at that MSEL, with the lower array seen through its bridge capacitor,
 and V_DAC / EXS is the buffer's gain times C_EXS / (C_EXS + C_divider), 10/11 by design. `make
 datasheet` computes the table in exactly this way from the capacitances that the model bench
-measures in short block runs of the netlist at tt (CI's run of commit 2e23b7c), which are the
+measures in short block runs of the netlist at tt (the clean-clone run of commit ab83615, see
+Results), which are the
 numbers the real-number model converts with. The controller also lifts a number of the selected
 cells to V_DAC before the input is connected, which sets the comparator's common mode but not the
 range.
@@ -96,18 +97,18 @@ The millivolt columns assume 3.3 V of excitation. The percentage is what the mac
 VEX at the sample sits below VH.
 
 The convert bench converts 1.03 % of excitation at MSEL 12 and 31 at every corner (schematic with
-the extracted V_DAC generator, CI's run of commit 2e23b7c). The table below compares its code
+the extracted V_DAC generator, the clean-clone run of commit ab83615). The table below compares its code
 with the code that the model's range at the same corner predicts, and gives the range that the
 code implies. The convert bench has no mismatch, so its offset is near zero.
 
-| Corner | MSEL | Model range (%) | Code from the model's range | Transistor code | Range from the code (%) |
-|---|---|---|---|---|---|
-| tt | 12 | 5.107 | 615.3 | 614 | 5.170 |
-| tt | 31 | 2.064 | 767.5 | 766 | 2.076 |
-| ss_cold | 12 | 5.100 | 615.4 | 614 | 5.170 |
-| ss_cold | 31 | 2.060 | 768.0 | 765 | 2.084 |
-| ff_hot | 12 | 5.111 | 615.2 | 614 | 5.170 |
-| ff_hot | 31 | 2.067 | 767.1 | 766 | 2.076 |
+| Corner | MSEL | Imbalance (%) | Model range (%) | Code from the model's range | Transistor code | Range from the code (%) |
+|---|---|---|---|---|---|---|
+| tt | 12 | 1.03 | 5.107 | 615.3 | 614 | 5.170 |
+| tt | 31 | 1.03 | 2.064 | 767.5 | 766 | 2.076 |
+| ss_cold | 12 | 1.03 | 5.100 | 615.4 | 614 | 5.170 |
+| ss_cold | 31 | 1.03 | 2.060 | 768.0 | 765 | 2.084 |
+| ff_hot | 12 | 1.03 | 5.111 | 615.2 | 614 | 5.170 |
+| ff_hot | 31 | 1.03 | 2.067 | 767.1 | 766 | 2.076 |
 
 The transistors read 1 to 3 LSB below the code that the capacitors predict, so their range is
 1.1 % to 1.4 % wider than the table's at MSEL 12 and 0.4 % to 1.2 % wider at MSEL 31. At MSEL 12
@@ -176,16 +177,21 @@ and the comparator inputs are grounded and DONE is cleared, while DATA keeps the
 sampling pulse is gated by the sample cycle, so PD rising inside the pulse ends the excitation. In
 the powerdown bench, PD raised 80 ns into the pulse left VEX high for 83.8 ns in all, and the
 current from VH with PD high is 7.32 nA (ff_hot, schematic with the extracted V_DAC generator,
-CI's run of commit 2e23b7c). IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready
+the clean-clone run of commit ab83615). IBIAS keeps its 100 nA in power-down, so the bias mirrors are ready
 in the first cycle, and the SoC must budget that current. The current from VDD in power-down has
 not been simulated. RST_N low clears DATA to 0.
 
 ## Results
 
-Every figure below comes from CI's run of commit 2e23b7c, which is `.ci/run` in a clean clone
-running `signoff run` on the lerbridgeadc and vdacgen configurations. `make datasheet` collects
-them from each run's own printed figures and checks them against the run's table of values and
-its report. The sources are named as follows.
+Every figure in this datasheet comes from the clean-clone run of commit ab83615: `.ci/run` in a
+fresh clone of main, with the project's shared documents beside it and an empty HOME, running
+`signoff run` on the lerbridgeadc and vdacgen configurations. Its figures and its stopped runs are
+those of CI's run of commit 2e23b7c, which signoff/pending cites, and its energy bench ran both
+parts to the end. The tables below are printed by `make datasheet` from signoff's own table of
+rows and report: Worst, Where, Least, Greatest and Status are signoff's, over every run of the
+row, and where a row did not pass, the line under it is what signoff wrote, with the pending
+reason in brackets. The paths in those lines are those of the run's clone. `make datasheet` adds
+only the Source column, named as follows.
 
 - Schematic: the analog blocks as hand-written transistors with estimated wire loads. Every bench
   of this kind except the pulse bench simulates the V_DAC generator from its drawn layout,
@@ -196,55 +202,60 @@ its report. The sources are named as follows.
   noise from .noise estimates of the blocks (see Noise).
 - RTL and model, routed controller: the logic bench and the controller's place and route flow.
 
-Where a row runs at several ramp points, ranges or samples, the figure is the worst of them at
-that corner, in the unit of the Limit column. Rows marked as own rows are the project's, beside
-those of the specification. In that run the lerbridgeadc configuration ended in SIGNOFF FAIL,
-because the energy bench's controller part stopped while the supplies ramped and the pending list
-was still that of the run before. The energy row's figure therefore comes from the bench run
-again by hand (see Energy), and the pending list now holds exactly that run's other failures. The
-vdacgen configuration ended in SIGNOFF PASS. Every planted fault was caught: the halved Miller
-capacitor (vdac_phase_margin), the flipped offset sign (logic_bench), the bridge capacitor (snr)
-and the wire over the divider node (vdacgen_ratio).
+The rows dac_node_min, vdac_ratio, comparator_window_msel20 and vdacgen_ratio are the project's
+own, beside those of the specification. The lerbridgeadc configuration
+ended in SIGNOFF OPEN, with exactly the rows of signoff/pending open, and the vdacgen
+configuration in SIGNOFF PASS. Every planted fault was caught: the halved Miller capacitor
+(vdac_phase_margin), the flipped offset sign (logic_bench), the bridge capacitor (snr) and the
+wire over the divider node (vdacgen_ratio).
 
-| Row | tt | ss_cold | ff_hot | Limit | Conditions | Source | Run | Met |
+lerbridgeadc:
+
+| Row | Worst | Where | Least | Greatest | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| ramp_code_error | 4.087 |  |  | at most 16 LSB | 16 ramp points | schematic, V_DAC generator extracted | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
-|   stopped at tt ramp_step=7: doAnalyses: TRAN:  Timestep too small; time = 4.80044e-05, timestep = 1.25e-19: cause unrecorded. |
-| convert_code_error | 2 | 3 | 2 | at most 16 LSB | MSEL 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| comparator_window | 0.000050 | 0.00011 | -0.00062 | at least 0 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
-| vdac_settle | 34.91 | 34.91 | 34.9 | at most 50 us | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| energy | stopped |  |  | at most 2.5 nJ | MSEL 31 | schematic, V_DAC generator extracted | energy, lerbridgeadc | no, 1 of 1 runs stopped |
-|   stopped at tt msel=31: doAnalyses: TRAN:  Timestep too small; time = 3.78645e-07, timestep = 1.25e-19: trouble with node "vdd_pin" |
-| ratiometric | 1 | stopped | 0 | at most 4 LSB |  | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | no, 1 of 3 runs stopped |
-|   stopped at ss_cold: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded. |
-| ratiometric_stretch | 1 | stopped | 0 | at most 2 LSB |  | schematic, V_DAC generator extracted | ratiometric, lerbridgeadc | missed (stretch goal), 1 of 3 runs stopped |
-|   stopped at ss_cold: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded. |
-| supply_ripple | stopped | 3 | 1 | at most 2 LSB |  | schematic, V_DAC generator extracted | ripple, lerbridgeadc | no, 1 of 3 runs stopped |
-|   stopped at tt: Error: time reversal (0.000112503187->0.000112503069) in Icarus Shim VPI! |
-| powerdown_current |  |  | 7.322 | at most 10 nA |  | schematic, V_DAC generator extracted | powerdown, lerbridgeadc | yes |
-| raw_offset | 12 |  |  | at most 32 LSB | 8 samples | schematic, V_DAC generator extracted | offset, lerbridgeadc | yes |
-| trimmed_offset | 0 | 0 | 1 | at most 2 LSB | 2 samples | schematic, V_DAC generator extracted | trim, lerbridgeadc | yes |
-| snr | 52.95 | 53.94 | 52.2 | at least 46 dB |  | model | model, lerbridgeadc | yes |
-| snr_osr4 | 58.75 | 59.54 | 58.13 | at least 52 dB |  | model | model, lerbridgeadc | met (stretch goal) |
-| model_agreement | 1 |  |  | at most 2 LSB | 16 ramp points | model and schematic | ramp, lerbridgeadc | no, 1 of 16 runs stopped |
-|   stopped at tt ramp_step=7: doAnalyses: TRAN:  Timestep too small; time = 4.80044e-05, timestep = 1.25e-19: cause unrecorded. |
-| pulse_shortest | 47.52 | 51.75 | 45.97 | at most 60 ns | SPL_TRIM 0 | schematic | pulse, lerbridgeadc | yes |
-| pulse_longest | 468.9 | 468.6 | 417.5 | at least 240 ns | SPL_TRIM 15 | schematic | pulse, lerbridgeadc | yes |
-| pulse_nominal | 170.1 |  |  | 153 to 187 ns | SPL_TRIM 13 | schematic | pulse, lerbridgeadc | yes |
-| vdac_phase_margin | 70.84 | 72.99 | 68.94 | at least 45 deg | MSEL 12 and 31 | schematic, V_DAC generator extracted | stability, lerbridgeadc | yes |
-| logic_bench | 0 |  |  | at most 0 checks |  | RTL and model | logic, lerbridgeadc | yes |
-| logic_reset | 0 |  |  | at most 0 outputs |  | RTL and model | logic, lerbridgeadc | yes |
-| setup_slack_slow | 87.08 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
-| hold_slack_slow | 0.4871 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
-| setup_slack_fast | 89.29 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
-| hold_slack_fast | 0.2029 |  |  | at least 0 ns |  | routed controller | flow, lerbridgeadc | yes |
-| route_violations | 0 |  |  | at most 0 violations |  | routed controller | flow, lerbridgeadc | yes |
-| antenna_violations | 0 |  |  | at most 0 violations |  | routed controller | flow, lerbridgeadc | yes |
-| dac_node_min | -5.733 | -6.185 | -8.263 | at least -100 mV | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| vdac_ratio | 0.1351 | 0.1429 | 0.1719 | at most 0.5 % | MSEL 12 and 31 | schematic, V_DAC generator extracted | convert, lerbridgeadc | yes |
-| comparator_window_msel20 |  |  | -0.00058 | at least 0 mV | MSEL 20 | schematic, V_DAC generator extracted | convert, lerbridgeadc | no |
-| vdacgen_settle | 13.94 | 15.85 | 11.88 | at most 50 us | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
-| vdacgen_ratio | 0.05409 | 0.02092 | 0.01593 | at most 0.5 % | MSEL 12 and 31 | extracted | vdacgen, vdacgen | yes |
+| ramp_code_error |  |  |  |  | LSB | at most 16 | not measured | schematic, V_DAC generator extracted |
+|   1 of 16 runs gave no value: at tt ramp_step=7, the command of bench ramp exited with 1: ramp: ngspice failed, see /tmp/tmp.1CaFPkahYb/main/build/signoff/lerbridgeadc/spec/ramp/tt_ramp_step_7/ramp.log; see build/signoff/lerbridgeadc/spec/ramp/tt_ramp_step_7/command.log [open: tool: ngspice retries a rejected time step from the Newton iterate that failed, and the kit's PSP transistors (OSDI) are evaluated at that iterate, so once one step across a regeneration diverges every shorter step fails too; ramp point 7 stopped this way at 48.00 us, in a bit decision, with 'timestep too small' (CI's run of commit 2e23b7c); the other 15 points meet the limit of 16 LSB, worst 4.1 LSB at +2 %, and point 7's own deck rerun with a 50 ns step limit reads 479, 0.1 LSB (stand-in, doc/design_notes.md)] |
+| convert_code_error | 3 | ss_cold msel=31 | 2 | 3 | LSB | at most 16 | met on the schematic | schematic, V_DAC generator extracted |
+| comparator_window | -0.0006197 | ff_hot msel=12 | -0.0006197 | 0.00022164 | mV | at least 0 | missed on the schematic | schematic, V_DAC generator extracted |
+|   -0.000619701 mV (at least 0) at ff_hot msel=12; 6 values from -0.0006197 to 0.00022164, 2 outside [open: worst figure -0.00062 mV at ff_hot MSEL 12, -0.00053 to -0.00062 mV at ff_hot, +0.00005 to +0.00022 mV at tt and ss_cold (convert bench, schematic with the extracted V_DAC generator, CI's run of commit 2e23b7c): at 85 C Z already rests 0.3 to 0.4 uV under ground behind the closed reset and dips about 0.26 uV more as zrst falls; four attempts recorded in doc/design_notes.md] |
+| vdac_settle | 34.909 | ss_cold msel=12 | 34.815 | 34.909 | us | at most 50 | met on the schematic | schematic, V_DAC generator extracted |
+| energy | 1.018 | tt msel=31 | 1.018 | 1.018 | nJ | at most 2.5 | met on the schematic | schematic, V_DAC generator extracted |
+| ratiometric |  |  |  |  | LSB | at most 4 | not measured | schematic, V_DAC generator extracted |
+|   1 of 3 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded., tran simulation(s) aborted and 1 more; see build/signoff/lerbridgeadc/spec/ratiometric/ss_cold/run.log [open: tool: the ss_cold run stopped at 53.47 us in a bit decision with 'timestep too small', the same ngspice retry from a diverged PSP iterate as ramp_code_error (CI's run of commit 2e23b7c); tt shifts 1 LSB and ff_hot 0 LSB (limit 4)] |
+| ratiometric_stretch |  |  |  |  | LSB | at most 2 | not measured (stretch) | schematic, V_DAC generator extracted |
+|   1 of 3 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.34703e-05, timestep = 1.25e-19: cause unrecorded., tran simulation(s) aborted and 1 more; see build/signoff/lerbridgeadc/spec/ratiometric/ss_cold/run.log |
+| supply_ripple |  |  |  |  | LSB | at most 2 | not measured | schematic, V_DAC generator extracted |
+|   1 of 3 runs gave no value: at tt, ngspice: Error: time reversal (0.000112503187->0.000112503069) in Icarus Shim VPI!; see build/signoff/lerbridgeadc/spec/ripple/tt/run.log [open: 3 LSB at ss_cold (limit 2), 1 LSB at ff_hot (ripple bench, schematic with the extracted V_DAC generator, CI's run of commit 2e23b7c): the rippled conversion reads 768 against 765; the cause, a common-mode current through unequal input switches just before the sample, and a repair (wider switches, sharper gate edges) that read 2 LSB at ss_cold in a working copy are recorded as the third attempt in doc/design_notes.md, but the repair is not yet in the netlist; tool: the tt run went to the end (766, then 768, 2 LSB) but printed a time reversal in ngspice's Icarus shim at 112.5 us, so it is read as failed] |
+| powerdown_current | 7.3218 | ff_hot | 7.3218 | 7.3218 | nA | at most 10 | met on the schematic | schematic, V_DAC generator extracted |
+| raw_offset | 12 | tt sample 6 | 1 | 12 | LSB | at most 32 | met on the schematic | schematic, V_DAC generator extracted |
+| trimmed_offset | 1 | ff_hot sample 2 | 0 | 1 | LSB | at most 2 | met on the schematic | schematic, V_DAC generator extracted |
+| snr | 52.2 | ff_hot | 52.2 | 53.94 | dB | at least 46 | met on the schematic | model |
+| snr_osr4 | 58.13 | ff_hot | 58.13 | 59.54 | dB | at least 52 | met on the schematic (stretch) | model |
+| model_agreement |  |  |  |  | LSB | at most 2 | not measured | model and schematic |
+|   1 of 16 runs gave no value: at tt ramp_step=7, the command of bench ramp exited with 1: ramp: ngspice failed, see /tmp/tmp.1CaFPkahYb/main/build/signoff/lerbridgeadc/spec/ramp/tt_ramp_step_7/ramp.log; see build/signoff/lerbridgeadc/spec/ramp/tt_ramp_step_7/command.log [open: tool: ramp point 7 stopped in ngspice as under ramp_code_error, so its model error is not judged; the other 15 points read 0 or 1 LSB (limit 2; ramp bench, tt, model parameters from block runs in each point's own run, CI's run of commit 2e23b7c), and the model reads 479 at point 7, the same as the 50 ns stand-in of the transistors] |
+| pulse_shortest | 51.752 | ss_cold | 45.974 | 51.752 | ns | at most 60 | met on the schematic | schematic |
+| pulse_longest | 417.5 | ff_hot | 417.5 | 468.89 | ns | at least 240 | met on the schematic | schematic |
+| pulse_nominal | 170.08 | tt | 170.08 | 170.08 | ns | at least 153, at most 187 | met on the schematic | schematic |
+| vdac_phase_margin | 68.944 | ff_hot msel=31 | 68.944 | 74.657 | deg | at least 45 | met on the schematic | schematic, V_DAC generator extracted |
+| logic_bench | 0 | tt | 0 | 0 | checks | at most 0 | met | RTL and model |
+| logic_reset | 0 | tt | 0 | 0 | outputs | at most 0 | met | RTL and model |
+| setup_slack_slow | 87.076 | tt | 87.076 | 87.076 | ns | at least 0 | met | routed controller |
+| hold_slack_slow | 0.4871 | tt | 0.4871 | 0.4871 | ns | at least 0 | met | routed controller |
+| setup_slack_fast | 89.291 | tt | 89.291 | 89.291 | ns | at least 0 | met | routed controller |
+| hold_slack_fast | 0.2029 | tt | 0.2029 | 0.2029 | ns | at least 0 | met | routed controller |
+| route_violations | 0 | tt | 0 | 0 | violations | at most 0 | met | routed controller |
+| antenna_violations | 0 | tt | 0 | 0 | violations | at most 0 | met | routed controller |
+| dac_node_min | -8.263 | ff_hot msel=12 | -8.263 | -5.5592 | mV | at least -100 | met on the schematic | schematic, V_DAC generator extracted |
+| vdac_ratio | 0.17195 | ff_hot msel=12 | 0.093732 | 0.17195 | % | at most 0.5 | met on the schematic | schematic, V_DAC generator extracted |
+| comparator_window_msel20 | -0.0005832 | ff_hot msel=20 | -0.0005832 | -0.0005832 | mV | at least 0 | missed on the schematic | schematic, V_DAC generator extracted |
+|   -0.000583202 mV (at least 0) at ff_hot msel=20 [open: -0.00058 mV at ff_hot MSEL 20 (convert bench, same run), the same rest and dip at Connect as comparator_window] |
+
+vdacgen:
+
+| Row | Worst | Where | Least | Greatest | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| vdacgen_settle | 15.851 | ss_cold msel=31 | 11.713 | 15.851 | us | at most 50 | met | extracted |
+| vdacgen_ratio | 0.054086 | tt msel=12 | 0.015199 | 0.054086 | % | at most 0.5 | met | extracted |
 
 The rows not met, with the reason for each:
 
@@ -258,9 +269,6 @@ The rows not met, with the reason for each:
   ground behind the closed reset and dips about 0.26 uV more as zrst falls. tt and ss_cold read
   +0.00005 to +0.00022 mV. Four attempts are recorded in "Design notes", section Accuracy repairs
   of the first whole circuit.
-- energy. The controller part of this run stopped at 0.38 us while the supplies ramped, so the
-  table has no figure. The row is met in the later run given under Energy (1.018 nJ against
-  2.5 nJ) and is not in signoff/pending.
 - ratiometric, ratiometric_stretch. The ss_cold run stopped in ngspice at 53.47 us in a bit
   decision, on "timestep too small". tt shifts 1 LSB and ff_hot 0 LSB. No rerun of that deck is
   recorded. The stand-in is the ss_cold deck of CI's run of commit c5e9604, which stopped at
@@ -289,13 +297,11 @@ about 0.01 nJ of it.
 
 | Part | Energy | Source |
 |---|---|---|
-| whole circuit, controller in Icarus | 0.903 nJ | CI's run of commit 2e23b7c |
-| synthesised controller | 0.115 nJ | the bench's command run again on that run's netlist |
+| whole circuit, controller in Icarus | 0.903 nJ | the clean-clone run of commit ab83615 |
+| synthesised controller | 0.115 nJ | the same run |
 | total | 1.018 nJ | against the limit of 2.5 nJ |
 
-In CI's run the controller part stopped while the supplies ramped, so the figure comes from the
-bench run again by hand with the controller part at the tolerances now committed (README,
-Results). The split of the first part among the blocks below is the design estimate, not a
+Both parts ran to the end in that run. The split of the first part among the blocks below is the design estimate, not a
 measurement. It adds up to 1.54 nJ, more than the 0.903 nJ measured, so at least one of its parts
 is pessimistic, and no simulation has said which.
 
@@ -313,7 +319,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 this clocked converter is estimated block by block. The model bench runs a .noise analysis of
 each block at its operating point in the phase that matters and hands the result to the model as
 a Gaussian source, drawn once a sample or once a decision. Every figure in this table is such an
-estimate from .noise, in uV rms at the node named (model bench, CI's run of commit 2e23b7c).
+estimate from .noise, in uV rms at the node named (model bench, the clean-clone run of commit ab83615).
 
 | Block | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -346,7 +352,7 @@ good as the .noise estimates behind them, and no transistor run has measured noi
 
 The V_DAC generator is the drawn core. It measures 190.8 um by 300.3 um (57,302 um2), passes the
 kit's KLayout DRC with no error and matches its schematic in LVS, 51 devices and 11 ports
-(vdacgen, CI's run of commit 2e23b7c). The density and antenna rules were not run on it. The other
+(vdacgen, the clean-clone run of commit ab83615). The density and antenna rules were not run on it. The other
 analog blocks are not drawn yet, so their area is an estimate. `make datasheet` sums the device
 area of each block from its netlist (capacitor and resistor plate area, and the gate, source and
 drain area of each transistor) and scales it by 2.04, the ratio of the drawn generator's area to
@@ -367,7 +373,7 @@ transistors, such as the 81 level shifters and the comparator, this estimate is 
 | total | | | 145,218 | |
 
 The controller's figure is its own routed block, 171.13 um square, from the router's log in
-the flow bench (CI's run of commit 2e23b7c). Its standard cells take 7,971 um2 of it, 49 % of
+the flow bench (the clean-clone run of commit ab83615). Its standard cells take 7,971 um2 of it, 49 % of
 the core. The total of about 0.15 mm2 leaves out the wiring between the blocks.
 
 The drawn generator, from `make layout`:
@@ -376,7 +382,7 @@ The drawn generator, from `make layout`:
 
 ## Plots
 
-Every plot is made by `make datasheet` from CI's run of commit 2e23b7c, and each names its run
+Every plot is made by `make datasheet` from the clean-clone run of commit ab83615, and each names its run
 and source in its bottom line.
 
 The ramp plot shows the 16-point input ramp at MSEL 31 and tt, each transistor and model code
