@@ -113,9 +113,12 @@ that everything that failed is on the pending list.
 The whole of `.ci/run` in the clean-clone run of ab83615 took 35.7 minutes and 249 CPU minutes
 (`time`'s real time, and its user plus system time, 247.4 + 1.4) on the eight cores of this
 machine. A clean-clone run of the same commit without the shared documents beside it, and so
-without the lock check, took 32.2 minutes and 215 CPU minutes (213.9 + 1.3). CI should keep to
-200 CPU minutes, so that the run also ends within CI's 120 minutes on a two-core machine. That is
-not met: both runs are over it, and no bench has been made faster for it yet. A conversion with
+without the lock check, took 32.2 minutes and 215 CPU minutes (213.9 + 1.3), and a clean-clone
+run of commit 5f4175f, which changed only documents and the datasheet script, took 29.5 minutes
+and 200.3 CPU minutes (199.1 + 1.2), with the same figures and stops. The same simulations thus
+took 200 to 249 CPU minutes from run to run on this machine. CI should keep to 200 CPU minutes,
+so that the run also ends within CI's 120 minutes on a two-core machine. That is not met: all
+three runs are at or over it, and no bench has been made faster for it yet. A conversion with
 the controller in d_cosim took 258 CPU seconds at tt with few other runs on the machine (xtrtol 3;
 xtrtol 4 takes 7 % fewer time points), about the budget of 4 minutes (doc/design_notes.md,
 section on simulation time), and CI runs about 57 of them.
